@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# drift.py  V-to-f of every trim code at one supply and temperature
+# ----------------------------------------------------------------------------
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+from dunlin import measure, spice, trim
+
+FULL_SCALE = 1.8
+LEVELS     = 5
+FLOOR      = 2.0e6        # lowest f(0) of any code, ss at -40 C and 1.62 V
+
+
+def run(folder, header, netlist, vdd):
+    levels = measure.cosine_levels(0, FULL_SCALE, LEVELS)
+    results = trim.sweep(Path(folder) / "drift", header, netlist, vdd, levels,
+                         name="drift", floor=FLOOR)
+    figures = {}
+    for code, frequencies in results.items():
+        figures[f"f0_code{code}_mhz"] = frequencies[0] / 1e6
+        figures[f"f18_code{code}_mhz"] = frequencies[-1] / 1e6
+        figures[f"span_code{code}_mhz"] = (frequencies[-1] - frequencies[0]) / 1e6
+        figures[f"hd3_code{code}_dbc"] = measure.harmonic_dbc(levels, frequencies, 0, FULL_SCALE, 3)
+    return figures
+
+
+def main():
+    try:
+        figures = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                      os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+    except (trim.TrimError, measure.MeasureError, spice.SpiceError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"drift: ngspice CPU time {cpu:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# startup.py  ring and bias start-up of one half
+# ----------------------------------------------------------------------------
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dunlin import measure, spice, trim
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL_FILES = [ROOT / "cells" / name for name in ("dunlin_fdc.spice", "dunlin_half.spice")]
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+PERIOD      = 10e-9
+CLOCK_EDGE  = 150e-12
+CLOCK_OHM   = 50
+INPUT_OHM   = 200
+STATIC_OHM  = 1e3
+RAMP        = 100e-9      # supply ramp from 0 V in the case from rest
+RING_HIGH   = 1.0         # .ic level of a high ring node, near vt
+STEP        = 0.2e-9
+
+INPUTS = {"0v": 0.0, "1v8": 1.8}
+RUN    = {"0v": 1.4e-6, "1v8": 0.5e-6}     # after the supply is up
+STARTS = ("rest", "op", "latched_even", "latched_odd")
+
+# A start is the first rising crossing of o0 - ob0 from which every whole
+# period is within TOLERANCE of the settled period, the mean of the last
+# SETTLED_PERIODS. A case with fewer than STEADY_PERIODS such periods at the
+# end of its run has not started.
+TOLERANCE       = 0.05
+SETTLED_PERIODS = 2
+STEADY_PERIODS  = 3
+
+
+class StartupError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def case_deck(header, netlist, vdd, code, start, vin, stop, raw):
+    up = RAMP if start == "rest" else 0.0
+    supply = f"pwl(0 0 {RAMP:.6g} {vdd})" if start == "rest" else f"{vdd}"
+    high = PERIOD / 2 - CLOCK_EDGE
+    trim1, trim0 = (code >> 1) & 1, code & 1
+    lines = [
+        f"startup of one half, {start}, {vin} V",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+    ] + [f'.include "{path}"' for path in CELL_FILES] + [
+        "",
+        "* supply",
+        f"vdd vdd 0 {supply}",
+        "",
+        "* input",
+        f"vin in_source 0 {vin}",
+        f"rin in_source in {INPUT_OHM}",
+        "",
+        "* clock, from the moment the supply is up",
+        f"vclk clk_source 0 pulse(0 {vdd} {up + 2e-9:.6g} {CLOCK_EDGE:.6g} "
+        f"{CLOCK_EDGE:.6g} {high:.6g} {PERIOD:.6g})",
+        f"rclk clk_source clk {CLOCK_OHM}",
+        "",
+        "* static pins, range H, searched code",
+        f"vrange range_source 0 0",
+        f"rrange range_source range_l {STATIC_OHM}",
+        f"vtrim1 trim1_source 0 {supply if trim1 else 0}",
+        f"rtrim1 trim1_source trim1 {STATIC_OHM}",
+        f"vtrim0 trim0_source 0 {supply if trim0 else 0}",
+        f"rtrim0 trim0_source trim0 {STATIC_OHM}",
+        "",
+        "xh in clk range_l trim1 trim0 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 dunlin_half",
+        "",
+        "* back-end inputs on the marks",
+    ] + [f"x_load{k} q{k} 0 0 vdd vdd load{k} sky130_fd_sc_hd__inv_1" for k in range(8)]
+
+    if start.startswith("latched"):
+        offset = 0 if start == "latched_even" else 1
+        lines += ["", "* latched state, o_k = ob_k"]
+        for k in range(8):
+            level = RING_HIGH if (k + offset) % 2 == 0 else 0.0
+            lines.append(f".ic v(xh.o{k})={level} v(xh.ob{k})={level}")
+
+    tran = f"tran {STEP:.6g} {stop:.6g}" + (" uic" if start == "rest" else "")
+    lines += ["", ".control", "set num_threads=1", "set filetype=binary",
+              "save v(xh.o0) v(xh.ob0)", tran, f"write {raw}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", up
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def start_time(time, difference, up):
+    """Time from the supply being up to the start of steady oscillation."""
+    edges = measure.crossings(time, difference)
+    edges = edges[edges >= up]
+    periods = np.diff(edges)
+    if len(periods) < STEADY_PERIODS:
+        raise StartupError(f"{len(periods)} whole periods in the run, the ring has not started")
+    settled = np.mean(periods[-SETTLED_PERIODS:])
+    good = np.abs(periods / settled - 1) <= TOLERANCE
+    bad = np.nonzero(~good)[0]
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    if len(periods) - first < STEADY_PERIODS:
+        raise StartupError("periods are not steady by the end of the run, the ring has not started")
+    return edges[first] - up
+
+
+def run(folder, header, netlist, vdd):
+    folder = Path(folder)
+    code, _ = trim.search(folder / "trim", header, netlist)
+
+    times = {}
+    for start in STARTS:
+        for name, vin in INPUTS.items():
+            case = f"{start}_{name}"
+            raw = f"{case}.raw"
+            text, up = case_deck(header, netlist, vdd, code, start, vin, RAMP + RUN[name], raw)
+            deck = folder / f"{case}.sp"
+            deck.write_text(text)
+            spice.run_ngspice(deck)
+            table = spice.read_raw(folder / raw, names=["v(xh.o0)", "v(xh.ob0)"])
+            try:
+                times[case] = start_time(table["time"], table["v(xh.o0)"] - table["v(xh.ob0)"], up)
+            except StartupError as error:
+                raise StartupError(f"{case}: {error}") from None
+            print(f"startup: {case} {times[case] * 1e9:.1f} ns", file=sys.stderr)
+
+    worst = max(times, key=times.get)
+    print(f"startup: worst case {worst}", file=sys.stderr)
+    return {"time_ns": times[worst] * 1e9, "trim_code": code}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                      float(os.environ["SIGNOFF_VDD"]))
+    except (StartupError, trim.TrimError, measure.MeasureError, spice.SpiceError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"startup: ngspice CPU time {cpu:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# vtof.py  static V-to-f of one half, range H
+# ----------------------------------------------------------------------------
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dunlin import measure, spice, trim
+
+FULL_SCALE = 1.8
+LEVELS     = 9
+OVERRANGE  = [1.9, 1.98]
+FLOOR      = 3.0e6        # lowest f(0) that a window must serve, at slow_cold
+
+
+class VtofError(RuntimeError):
+    pass
+
+
+def run(folder, header, netlist, vdd):
+    folder = Path(folder)
+
+    # trim code, at 27 C and 1.80 V
+    code, _ = trim.search(folder / "trim", header, netlist)
+
+    # levels at the corner's own supply and temperature
+    inside = list(measure.cosine_levels(0, FULL_SCALE, LEVELS))
+    levels = inside + OVERRANGE
+    frequencies = trim.sweep(folder / "vtof", header, netlist, vdd, levels,
+                             codes=[code], name="vtof", floor=FLOOR)[code]
+    curve = frequencies[:LEVELS]
+    top = frequencies[LEVELS - 1:]
+    if np.any(np.diff(top) <= 0):
+        raise VtofError(
+            "frequency is not rising from 1.8 V to 1.98 V: " +
+            ", ".join(f"{value / 1e6:.3f} MHz" for value in top))
+
+    return {
+        "hd3_dbc":         measure.harmonic_dbc(inside, curve, 0, FULL_SCALE, 3),
+        "fmax_mhz":        np.max(curve) / 1e6,
+        "span_mhz":        (curve[-1] - curve[0]) / 1e6,
+        "f0_mhz":          curve[0] / 1e6,
+        "f_overrange_mhz": frequencies[-1] / 1e6,
+        "trim_code":       code,
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                      float(os.environ["SIGNOFF_VDD"]))
+    except (VtofError, trim.TrimError, measure.MeasureError, spice.SpiceError) as error:
+        print(f"vtof: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"vtof: ngspice CPU time {cpu:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

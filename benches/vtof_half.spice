@@ -1,0 +1,40 @@
+* ----------------------------------------------------------------------------
+* vtof_half.spice  reduced V-to-f deck of one half
+* ----------------------------------------------------------------------------
+
+* The flip-flops and XOR of each FDC cell sit behind the SR hold and do not
+* load the ring, so they are left out to keep the trim search short.
+.subckt vtof_half vin clk range_l trim1 trim0 vdd vss
+
+* tuning network and its bias current
+x_tune  vin vt range_l trim1 trim0 vdd vss dunlin_tune
+x_bias  vt vdd vss dunlin_bias
+
+* ring
+x_ring  vt vss o0 o1 o2 o3 o4 o5 o6 o7 ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 dunlin_ring
+
+* clock branch of one half
+x_clk   clk vss vss vdd vdd clk_latch sky130_fd_sc_hd__clkbuf_4
+cw_clk  clk_latch vss 30f   $ branch along eight latches
+
+* sampling latches with their SR holds
+x_lat0  o0 ob0 clk_latch held0 vdd vss dunlin_latch
+x_lat1  o1 ob1 clk_latch held1 vdd vss dunlin_latch
+x_lat2  o2 ob2 clk_latch held2 vdd vss dunlin_latch
+x_lat3  o3 ob3 clk_latch held3 vdd vss dunlin_latch
+x_lat4  o4 ob4 clk_latch held4 vdd vss dunlin_latch
+x_lat5  o5 ob5 clk_latch held5 vdd vss dunlin_latch
+x_lat6  o6 ob6 clk_latch held6 vdd vss dunlin_latch
+x_lat7  o7 ob7 clk_latch held7 vdd vss dunlin_latch
+
+* first flip-flop's D pin, with its wire
+c_held0 held0 vss 2f
+c_held1 held1 vss 2f
+c_held2 held2 vss 2f
+c_held3 held3 vss 2f
+c_held4 held4 vss 2f
+c_held5 held5 vss 2f
+c_held6 held6 vss 2f
+c_held7 held7 vss 2f
+
+.ends vtof_half

@@ -1,0 +1,220 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  review findings and where each is covered
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings of the plan's reviews
+=================================
+
+The plan was reviewed twice before the blocks were designed, by reading and
+hand calculation against the kit's models. No simulation was run in either
+review. Each finding below changed the plan, and none eased a limit of the
+specification. The table gives the failing case, its severity, the fix and
+the bench or run that covers it. A finding whose test is not built yet names
+its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Range L at slow_cold with 0.9 V in. A transmission gate from vin to
+       Ry is below threshold on both sides, so Ry floats and the ratio falls
+       to 1.64 to 1.87.
+     - Serious
+     - Ry is grounded at its midpoint in range H and Rz is switched in at vt
+       in range L, so every range switch is an NMOS at ground.
+     - ranges bench, rows range_ratio and range_ratio_mismatch, every corner
+   * - DR-2
+     - A code trimmed to 40 MHz at 27 C reaches 50 MHz to 53 MHz at
+       fast_hot with 1.98 V, where a stage toggles twice in a clock and the
+       count folds.
+     - Serious
+     - Mostly current-mode tuning, a bias current whose supply sensitivity
+       is bounded, a search window taken from the measured drift, and levels
+       at 1.9 V and 1.98 V.
+     - vtof bench (ring_fmax, f_overrange_mhz), ``make drift``
+   * - DR-3
+     - At slow_cold the ring's crossing sits near 0.6 V, where a pfet_01v8
+       input pair is at threshold and resolves 10 mV in about 3.5 ns.
+     - Serious
+     - pfet_01v8_lvt input pair, bench over common modes 0.3 V to 0.7 V.
+     - latch bench, row latch_resolve at slow_cold
+   * - DR-4
+     - With o_k = ob_k every main inverter and the crossing agree, and a
+       weak cross pair holds that state, which a noiseless start from 0 V
+       never leaves.
+     - Serious
+     - Cross pair bounded from both sides, and start-up shown from rest,
+       from .op and from .ic in both latched patterns, at 0 V and 1.8 V.
+     - startup bench, row startup, every corner
+   * - DR-5
+     - At slow_cold the code meant for ff leaves f(0) near 0.15 MHz and a
+       start-up of several microseconds.
+     - Serious
+     - Start-up runs at the corner's own searched code, and the frequency
+       plan keeps f(0) at 2 MHz or more at slow_cold.
+     - startup bench at slow_cold
+   * - DR-6
+     - A ring that starts 300 ns late moves level 1's mean by 0.3 to 0.9
+       counts, and a late N ring can make min_step negative.
+     - Serious
+     - conv starts both rings running by .ic, pre-rolls 300 ns, and fails
+       if any stage did not toggle in a level's first 10 clocks.
+     - conv bench, rows conversion_typical and conversion
+   * - DR-7
+     - The rings and every shunt at vt draw from vdd, and dfxtp_1 takes
+       4 uW at 100 MHz, so the plan's parts summed to 620 uW to 680 uW.
+     - Serious
+     - Power counted at the supply and at the input pins, the FDC line from
+       Liberty energy.
+     - conv bench, row power, printed with its parts
+   * - DR-8
+     - A trim search on a whole half takes 8 to 24 CPU minutes before any
+       figure, and conv can pass the 30-minute run limit.
+     - Serious
+     - Reduced V-to-f deck, five levels per code, a run-time table, and
+       trim_code printed by every bench.
+     - CPU times in the run-time record (Run times, section 1)
+   * - DR-9
+     - HD3 and HD2 at -60 dBc with the other terms give 56.8 dB, not 58 dB.
+     - Moderate
+     - HD3 and HD2 targets of -62 dBc.
+     - sndr_typical (stretch); the model is not built yet and its rows are
+       in signoff/pending
+   * - DR-10
+     - Eight narrow units per resistor give 2.7% at 3 sigma on the range
+       ratio alone.
+     - Moderate
+     - Units at least 1 um wide, eight or fewer per resistor, switches small
+       against a/2.
+     - ranges bench, row range_ratio_mismatch with 10 samples
+   * - DR-11
+     - FDC marks give frequency to 5 kHz only after 600 to 900 clocks a
+       level, so they cannot read HD3 at -52 dBc.
+     - Moderate
+     - Frequency from interpolated zero crossings of o0 - ob0 over whole
+       periods.
+     - vtof bench, and the tests of the HD3 measurement (known curve, both
+       orders, missing level)
+   * - DR-12
+     - Up to 1 fC of kickback on a 6 fC ring transition pulls a slow ring
+       toward rational ratios of f_clk.
+     - Moderate
+     - Kickback budgeted as a charge, under 2% of the node's transition
+       charge.
+     - latch bench prints kickback_fc. The clocked against unclocked make
+       target is not built yet and stands in signoff/pending.
+   * - DR-13
+     - The slow_cold search picks its code at 1.62 V, and a crossing at
+       1.98 V may search again and pick another, so no run shows one code
+       held across supply.
+     - Serious
+     - Every search runs at 27 C and 1.80 V with the corner's process,
+       resistor and capacitor models, and every bench prints trim_code.
+     - trim_code of vtof, ranges, startup and conv at every corner, equal
+       within a process (Results, section 2)
+   * - DR-14
+     - A layout that fails LVS, or whose wiring lowers the slow_cold span
+       from 22 MHz to 18 MHz, leaves the hd3, ring_fmax and ring_span rows
+       passing on the schematic.
+     - Serious
+     - The drawn cells get their layout keys in the sign-off configuration
+       and a configuration of kind analog each, with one locked row.
+     - Not built yet. The layouts of dunlin_tune and dunlin_ring and their
+       configurations stand in signoff/pending.
+   * - DR-15
+     - In range H the input moves the current into vt by only 1.8 V/a,
+       12 uA at 150 kohm, while the ring was billed at 15 uA at mid-scale.
+       A ring of 0.1 uA per MHz needs only 2.6 uA for its span.
+     - Serious
+     - One budget, 1.8 V/a = k span + G dvt, with the node capacitance and
+       a chosen together.
+     - vtof prints k_ua_per_mhz and the ring's current and vt at each
+       level, conv prints power with its parts
+   * - DR-16
+     - At a fixed current the ring falls to 0.73 of its 27 C frequency at
+       slow_cold, and the shunts at vt take about 20% more, so a 28 MHz
+       span at 27 C gives 16 MHz at slow_cold.
+     - Serious
+     - Supply-independent bias current whose temperature slope opposes the
+       ring's, with the follower of vt cancelling most of the shunt.
+     - vtof at slow_cold and fast_hot, ``make drift``
+   * - DR-17
+     - A shunt at vt moves f(0) and barely the span, while the span spreads
+       2.9 times between slow_cold and fast_hot against the 2.25 that the
+       rows allow.
+     - Serious
+     - The trim shunts the signal current at taps of Rx and Ry, and Rz
+       carries the dual series segments, so the code sets the span while
+       the range ratio and the conductance at vt stay exact.
+     - vtof at slow_cold and fast_hot, ranges at every code
+   * - DR-18
+     - The flip-flops' Q transitions add about 1.1 uW each to the clock
+       pin energy, so sixteen cells take about 318 uW.
+     - Moderate
+     - FDC line of 320 uW, k at 0.6 uA per MHz or less.
+     - conv bench, row power, printed with its parts
+   * - DR-19
+     - A node's transition charge is 21 fC at fast_hot for k = 0.5, so
+       1 fC of kickback is 4.8% of it.
+     - Moderate
+     - Kickback budget of 0.4 fC at fast_hot, with a static preamplifier
+       that keeps the regenerating nodes off the ring.
+     - latch bench, kickback_fc at every corner
+   * - DR-20
+     - At about 18 MHz per volt, 1.98 V gives about 46 MHz at fast_hot,
+       which passed the overrange bound and failed the fmax row as the
+       tuning section read it.
+     - Moderate
+     - fmax_mhz covers 0 V to 1.8 V, and f_overrange_mhz at 1.9 V and
+       1.98 V is bounded under 48 MHz on its own.
+     - vtof at fast_hot prints both
+   * - DR-21
+     - The old run budgets summed to about 236 CPU minutes against 240, and
+       startup on a whole half needed 7 to 9 minutes a corner.
+     - Moderate
+     - Budgets from device count and simulated time, startup on the reduced
+       deck, ranges with no search.
+     - CPU times in the run-time record, CI's wall time
+
+2. Cases of a later reading
+===========================
+
+A later reading of the plan against the specification, again with no
+simulation, raised three cases. Each held for the plan, and each was
+already one of the findings above when the blocks were designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 40
+
+   * - Case
+     - Failing case
+     - Finding
+     - Outcome
+   * - 1
+     - The search keeps the bench's own supply, so a slow_cold run and a
+       1.98 V crossing of one process may pick different codes.
+     - DR-13
+     - Fixed. The search deck sets 27 C and 1.80 V after the corner's
+       header, and every bench prints trim_code.
+   * - 2
+     - The rows bound after extraction are judged on the schematic alone.
+     - DR-14
+     - Not built yet. The layouts and their configurations are listed in
+       signoff/pending.
+   * - 3
+     - The input cannot supply the current that the planned span needs at
+       a of 150 kohm.
+     - DR-15
+     - Fixed. a and the ring's node load were chosen together, and vtof
+       prints k and the ring current at each level.

@@ -1,0 +1,62 @@
+Latch input pair kicks the ring node by 0.87 fC
+-----------------------------------------------
+
+:Symptom: A PMOS-input clocked latch with its pfet_01v8_lvt pair (0.42/0.35 um)
+   wired straight to the inputs moved 0.87 fC onto each input at every falling
+   clock edge (0.44 fC at slow_cold), against about 0.2 fC allowed on a ring node.
+:Cause: The pair's source jumps from its floating level to vdd when the tail
+   turns on, and its drains then swing to vdd, which leaves the pair in strong
+   inversion with both ends at vdd. Its gate charge changes by that much.
+:Fix: A static preamplifier (0.42/0.35 um lvt pair, 0.9 uA from a long-channel
+   tail, lvt diode loads) now drives the latch, so the ring only sees the
+   preamplifier's gate, which never switches. The peak charge on an input fell
+   to 0.016 fC at typical and 0.051 fC at fast_hot.
+:Run: Scratch transient of the bare latch with ideal 0.5 V inputs, typical and
+   slow_cold (input charge integrated over one clock).
+
+Latch regenerates slowly at slow_cold
+-------------------------------------
+
+:Symptom: 10 mV took 2.45 ns to reach 90% at the SR output at ss, 1.62 V,
+   -40 C, against 3 ns.
+:Cause: The cross-coupled nfet_01v8 pair sits below threshold while op and on
+   hover near 0.5 V, and the 0.42 um latch inputs gave little initial imbalance.
+:Fix: nfet_01v8_lvt cross pair, 0.55 um latch inputs, 1.5 um tail.
+:Run: Scratch latch transient at slow_cold, then
+   ``signoff sim signoff/dunlin.toml latch --corner slow_cold`` (1.72 ns).
+
+Preamplifier delay marks a crossing one clock late
+--------------------------------------------------
+
+:Symptom: In the triangle check of dunlin_fdc, crossings that landed 2.3 to 3.3 ns
+   before a falling clock edge were marked one clock late. A crossing had to
+   lead the edge by 3.7 ns at slow_cold to be seen.
+:Cause: Large diode loads (0.84/2 um) and 1.26 um latch inputs put about 11 fF
+   on each preamplifier output, a time constant near 3 ns.
+:Fix: 0.42/0.5 um diode loads, 0.55 um latch inputs and a shorter tail
+   (12 um) for more current. The same crossing now has to lead by 0.64 ns at
+   slow_cold (0.2 V/ns, first edge). Smaller loads raise the peak kickback at
+   fast_hot and 0.3 V, which stays at 0.051 fC.
+:Run: Scratch aperture search and triangle check, typical and slow_cold.
+
+SR hold loading gives the latch a 2 mV memory
+---------------------------------------------
+
+:Symptom: The latch testbench still passed with zero input, because every case
+   flipped from its preset decision.
+:Cause: The NOR SR hold loaded op and on directly, and its input capacitance
+   depends on the held state, so the latch favoured a toggle by about 2 mV.
+:Fix: An inverter on each of op and on, which are reset alike every cycle,
+   feeding a NAND SR hold. The memory is now 0.16 mV at typical.
+:Run: Scratch decision search over the input with the SR hold preset each way,
+   typical.
+
+Measurement lines were read as figures
+--------------------------------------
+
+:Symptom: ``signoff sim`` listed tfall, tvalid and the other measurements of the
+   latch testbench as figures beside resolve_ns.
+:Cause: ngspice prints every ``meas`` result as ``name = value``.
+:Fix: Each ``meas`` in the testbench is redirected to /dev/null, and only the
+   resolve figures are echoed.
+:Run: ``signoff sim signoff/dunlin.toml latch --corner typical``.

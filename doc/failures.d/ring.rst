@@ -1,0 +1,92 @@
+Tuning network and ring
+-----------------------
+
+The runs named below are scratch runs of the reduced deck or of the ring fed
+by a current source, made while the blocks were designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Symptom
+     - Cause
+     - Fix
+     - Run
+   * - Span at slow_cold near 17 MHz while f(1.8 V) at fast_hot passed
+       45 MHz, with any trim code.
+     - With minimum-length pull-ups vt spans 0.45 V to 1.05 V over the
+       corners, and the frequency per uA of ring current differs 2.4 times
+       between slow_cold and fast_hot.
+     - Pull-ups of L = 0.5 um raise vt to 0.8 V to 1.3 V, and the spread
+       falls to about 1.3 times.
+     - Ring fed by a current source, 1.5 uA to 18 uA, at ss -40 C and
+       ff 125 C.
+   * - HD3 of -46 dBc at typical, with c3 negative.
+     - The shunt conductance 3/a + R2 on vt takes a share of the input
+       current that grows at the low end, where the ring's vt changes
+       fastest, so the curve steepens there and flattens at the top.
+     - A follower of vt across Rf, mirrored 5.5 times back into vt,
+       cancels most of the shunt conductance. HD3 at typical became
+       -72 dBc with code 2 in that run.
+     - Reduced deck at typical, five levels, code 0, before and after.
+   * - Bias output of 80 uA to 180 uA at some corners, with x near 0.1 V.
+     - The start-up device pulled the mirror gate p to ground, which left
+       the follower xmn2 with no drain voltage, so the loop could rest there.
+     - The start-up device feeds x from p instead.
+     - Operating point of dunlin_bias at nine process and temperature points.
+   * - Bias current 8% higher at 1.98 V than at 1.62 V.
+     - The start-up leg stayed on, because its sense device could not pull
+       s down against the pull-up leg.
+     - Three long pfets in series for the pull-up leg and a wide lvt sense
+       device. The rise fell to 2% to 3%.
+     - DC sweep of dunlin_bias over vt and vdd.
+   * - Frequency still creeping 0.1% 500 ns after each level step.
+     - The follower current of 0.9 uA charged about 3.8 pF of mirror gates
+       (W = 16 um, L = 4 um), a time constant near 170 ns.
+     - Mirror devices of W = 8 um, L = 2 um and twice the follower current.
+       Levels now settle within about 100 ns.
+     - Reduced deck at typical, period against time over five levels.
+   * - f(1.8 V) of 46 MHz at fast_hot with code 0 and a span of 34 MHz.
+     - a = 150 kohm gave more input current than the ring needs for a
+       26 MHz span once the shunt was cancelled.
+     - Units of 252.5 um, a = 165 kohm, which scales every current of the
+       network and the bias by 0.9. Once the bias drift was made steeper
+       (last entry), units of 240.5 um (a = 157 kohm) moved the margin back
+       from fmax at fast_hot to the span at slow_cold.
+     - Reduced deck at fast_hot, codes 0 and 2.
+   * - Reference follower in triode at ss, -40 C, 1.62 V.
+     - The pfet_01v8_lvt mirror at W/L = 1 needed a Vsg of 0.93 V, which
+       left the follower 0.1 V of drain voltage.
+     - Mirror devices of W/L = 4 and an lvt reference device of W/L = 8.
+     - Operating point of dunlin_bias at ss -40 C.
+   * - Search stopped with no ring frequency at 0.26 V on the slow process.
+     - The window held 2.5 periods of the floor frequency, which can contain
+       a single whole period, and two were required.
+     - One whole period is required and the window holds 2.2 periods of a
+       3 MHz floor, so it always contains one.
+     - startup bench in a scratch run at slow_cold, trim search.
+   * - From rest, the bias current came up about 1 us after the supply.
+     - The start-up leg charged 4 pF of mirror gate through the reference
+       resistor, and its sense device stayed on at slow_cold.
+     - The start-up device pulls the mirror gate to ground through a long
+       channel, the sense device watches y, and the mirrors use L = 2 um and
+       L = 1 um. The reference is up 200 ns after the supply.
+     - Supply ramp of dunlin_tune, dunlin_bias and dunlin_ring at three
+       corners.
+   * - From .op at slow_cold, 0 V, the ring held its o_k = ob_k midpoint for
+       the whole run, and a 10 aC kick on o0 grew by only e in about 350 ns.
+     - vt at slow_cold stays under the sum of the two thresholds, so at the
+       midpoint every device is deep in weak inversion and the loop gain
+       barely exceeds one. A 10% wider pull-down on one side did not help.
+     - A leak of about 0.1 uA from o0 to vss, six long nfets gated by vt,
+       pulls o0 off the midpoint. The ring now runs 200 ns after .op.
+     - Supply ramp and .op of the three blocks at slow_cold, code 2.
+   * - f(0) at slow_cold near 3.5 MHz and f(1.8 V) at fast_hot of 44 MHz,
+       with the trim set at 27 C and 1.80 V.
+     - The L = 2 um mirrors let the bias current rise about 5% from 1.62 V
+       to 1.98 V, on top of a bias drift with temperature that was too weak.
+     - A reference device four times wider, deeper in weak inversion, gives
+       a steeper negative drift, about 0.5 uA more at slow_cold and 1 uA
+       less at fast_hot.
+     - vtof in scratch runs at the three corners.
+

@@ -1,0 +1,211 @@
+# ----------------------------------------------------------------------------
+# trim.py  reduced-deck V-to-f sweeps and the trim code search
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+
+from dunlin import measure, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+HALF_DECK = ROOT / "benches" / "vtof_half.spice"
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+PERIOD       = 10e-9
+CLOCK_DELAY  = 2e-9
+CLOCK_EDGE   = 150e-12
+CLOCK_OHM    = 50
+INPUT_OHM    = 200
+INPUT_EDGE   = 1e-9
+STATIC_OHM   = 1e3
+RING_HIGH    = 1.0        # .ic level of a high ring node, near vt
+STEP         = 0.2e-9     # largest time step
+
+# Each level is held for its settling time and a window of WINDOW_PERIODS
+# periods of the slowest ring that the window must serve, F_FLOOR + F_SLOPE v,
+# which always holds one whole period. Clock kickback moves single periods by
+# under 0.05%, so one period is enough at the low levels.
+FIRST_SETTLE   = 250e-9     # ring start from .ic and vt from the operating point
+SETTLE         = 120e-9     # vt settles in about 5 ns, the bias follower in 20 ns
+WINDOW_PERIODS = 2.2
+MIN_PERIODS    = 1
+F_FLOOR        = 3.0e6      # lowest f(0) of any code at 27 C
+F_SLOPE        = 11.0e6
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+SEARCH_TEMP   = 27
+SEARCH_VDD    = 1.80
+SEARCH_LEVELS = 5
+FULL_SCALE    = 1.8
+CODES         = (0, 1, 2, 3)
+
+# Window on the 27 C, 1.80 V frequencies of a code, set from the measured
+# drift (Drift of the V-to-f curve, section 2). f(1.8 V) at most FMAX_27 keeps
+# fast_hot under the fmax row with 1.98 V still below 48 MHz, and a span of at
+# least SPAN_27 keeps slow_cold above the span row.
+FMAX_27 = 40.5e6
+SPAN_27 = 21.5e6
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Level sweep
+# ----------------------------------------------------------------------------
+
+def schedule(levels, floor=F_FLOOR):
+    """Start, measurement start and end of each level, in order."""
+    rows = []
+    time = 0.0
+    for index, level in enumerate(levels):
+        settle = FIRST_SETTLE if index == 0 else SETTLE
+        window = WINDOW_PERIODS / (floor + F_SLOPE * max(level, 0.0))
+        window = round(window * 1e9) * 1e-9
+        rows.append((time, time + settle, time + settle + window))
+        time += settle + window
+    return rows
+
+
+def input_pwl(levels, rows):
+    points = [(0.0, levels[0])]
+    for (start, _, _), level in zip(rows[1:], levels[1:]):
+        points.append((start, points[-1][1]))
+        points.append((start + INPUT_EDGE, level))
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def sweep_deck(header, netlist, vdd, levels, rows, codes, temp=None, raw="sweep"):
+    """One deck that runs one transient per trim code over the levels."""
+    stop = rows[-1][2]
+    high = PERIOD / 2 - CLOCK_EDGE
+    lines = [
+        "reduced V-to-f deck, levels per trim code",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{HALF_DECK}"',
+        "",
+        "* supply",
+        f"vdd vdd 0 {vdd}",
+        "",
+        "* input",
+        f"vin in_source 0 {input_pwl(levels, rows)}",
+        f"rin in_source in {INPUT_OHM}",
+        "",
+        "* clock",
+        f"vclk clk_source 0 pulse(0 {vdd} {CLOCK_DELAY:.6g} {CLOCK_EDGE:.6g} "
+        f"{CLOCK_EDGE:.6g} {high:.6g} {PERIOD:.6g})",
+        f"rclk clk_source clk {CLOCK_OHM}",
+        "",
+        "* static pins, range H",
+        "vrange range_source 0 0",
+        f"rrange range_source range_l {STATIC_OHM}",
+        "vtrim1 trim1_source 0 0",
+        f"rtrim1 trim1_source trim1 {STATIC_OHM}",
+        "vtrim0 trim0_source 0 0",
+        f"rtrim0 trim0_source trim0 {STATIC_OHM}",
+        "",
+        "xh in clk range_l trim1 trim0 vdd 0 vtof_half",
+        "",
+        "* ring started running, away from its latched states",
+    ]
+    for k in range(8):
+        high_node = RING_HIGH if k % 2 == 0 else 0.0
+        lines.append(f".ic v(xh.o{k})={high_node} v(xh.ob{k})={RING_HIGH - high_node}")
+    lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
+    if temp is not None:
+        lines.append(f"option temp={temp}")
+    lines.append("save v(xh.o0) v(xh.ob0)")
+    for code in codes:
+        lines += [
+            f"alter vtrim1 dc={((code >> 1) & 1) * vdd}",
+            f"alter vtrim0 dc={(code & 1) * vdd}",
+            f"tran {STEP:.6g} {stop:.6g}",
+            f"write {raw}_{code}.raw",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def level_frequencies(table, levels, rows):
+    """Ring frequency at each level, from o0 - ob0 over whole periods."""
+    time = table["time"]
+    difference = table["v(xh.o0)"] - table["v(xh.ob0)"]
+    frequencies = []
+    for level, (_, start, stop) in zip(levels, rows):
+        try:
+            frequencies.append(measure.frequency(time, difference, start, stop, MIN_PERIODS))
+        except measure.MeasureError as error:
+            raise TrimError(f"no ring frequency at {level:.4g} V: {error}") from None
+    return np.array(frequencies)
+
+
+def sweep(workdir, header, netlist, vdd, levels, codes=CODES, temp=None, name="sweep",
+          floor=F_FLOOR):
+    """Frequencies at each level for each code, as {code: array}.
+
+    floor is the lowest ring frequency expected at 0 V, which sizes the
+    measurement windows.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    levels = [float(level) for level in levels]
+    rows = schedule(levels, floor)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(sweep_deck(header, netlist, vdd, levels, rows, codes, temp, name))
+    spice.run_ngspice(deck)
+    results = {}
+    for code in codes:
+        table = spice.read_raw(workdir / f"{name}_{code}.raw", names=["v(xh.o0)", "v(xh.ob0)"])
+        results[code] = level_frequencies(table, levels, rows)
+    return results
+
+
+# ----------------------------------------------------------------------------
+# Code choice
+# ----------------------------------------------------------------------------
+
+def choose(levels, frequencies, fmax=FMAX_27, span=SPAN_27):
+    """Code with the lowest HD3 among those inside the window.
+
+    frequencies maps each code to its frequencies at the cosine-spaced
+    levels. Raises when no code lies in the window.
+    """
+    scores = {}
+    for code in sorted(frequencies):
+        values = np.asarray(frequencies[code], dtype=float)
+        if np.any(np.diff(values) <= 0):
+            continue
+        top = values[-1]
+        if top > fmax or top - values[0] < span:
+            continue
+        scores[code] = measure.harmonic_dbc(levels, values, 0, FULL_SCALE, 3)
+    if not scores:
+        summary = ", ".join(
+            f"code {code}: f(1.8 V) {frequencies[code][-1] / 1e6:.2f} MHz, "
+            f"span {(frequencies[code][-1] - frequencies[code][0]) / 1e6:.2f} MHz"
+            for code in sorted(frequencies))
+        raise TrimError(
+            f"no trim code inside the window (f(1.8 V) at most {fmax / 1e6:.1f} MHz, "
+            f"span at least {span / 1e6:.1f} MHz): {summary}")
+    return min(scores, key=scores.get)
+
+
+def search(workdir, header, netlist):
+    """Trim code of this process corner, chosen at 27 C and 1.80 V.
+
+    Returns the code and its frequencies at the cosine-spaced levels.
+    """
+    levels = measure.cosine_levels(0, FULL_SCALE, SEARCH_LEVELS)
+    frequencies = sweep(workdir, header, netlist, SEARCH_VDD, levels,
+                        temp=SEARCH_TEMP, name="search")
+    code = choose(levels, frequencies)
+    return code, frequencies[code]
