@@ -28,11 +28,11 @@ cnode_ob  ob    0     {cnode}
 * clock
 vck       ckin  0     pulse({vdd} 0 2n 100p 100p 4.9n 10n)
 rck       ckin  ck    50
-xckbuf    ck    0     0     vdd   vdd   clk   sky130_fd_sc_hd__clkbuf_4
+xtree     ck    clk   clkn  vdd   0     dunlin_clktree
 
-* The buffer also drives seven more cells of its branch (8.3 fF each) and
-* about 12 fF of branch wire.
-cbranch   clk   0     70f
+* other clock pins, 8.3 fF each
+cbranch_p clk   0     58f
+cbranch_n clkn  0     66f
 
 xfdc      o     ob    clk   mark  vdd   0     dunlin_fdc
 
@@ -95,9 +95,10 @@ foreach cm 250 300 400 500 600 700
       let worst = resolve
     end
 
-    * Kickback is the charge that enters the latch input, the current through
-    * the source resistance less what the node's own capacitor took, and is
-    * taken peak to peak over the third clock period (falling and rising edge).
+    * Kickback is taken peak to peak over the third clock, as the charge that
+    * enters the latch input (the current through the source resistance less
+    * what the node capacitor took). Its net over a whole clock is near zero,
+    * because the charge drawn at one clock edge returns within the cycle.
     let cn = @cnode_o[capacitance]
     let q_o = -integ(i(vo)) - cn*v(o)
     let q_ob = -integ(i(vob)) - cn*v(ob)
@@ -105,10 +106,10 @@ foreach cm 250 300 400 500 600 700
     let qo_min = 1
     let qob_max = -1
     let qob_min = 1
-    meas tran qo_max max q_o from=20n to=30n > /dev/null
-    meas tran qo_min min q_o from=20n to=30n > /dev/null
-    meas tran qob_max max q_ob from=20n to=30n > /dev/null
-    meas tran qob_min min q_ob from=20n to=30n > /dev/null
+    meas tran qo_max max q_o from=21n to=31n > /dev/null
+    meas tran qo_min min q_o from=21n to=31n > /dev/null
+    meas tran qob_max max q_ob from=21n to=31n > /dev/null
+    meas tran qob_min min q_ob from=21n to=31n > /dev/null
     if (qo_max lt qo_min) | (qob_max lt qob_min)
       echo "Error: case cm $cm mV sign $sign gave no kickback measurement"
       quit 1

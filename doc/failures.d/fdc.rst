@@ -60,3 +60,32 @@ Measurement lines were read as figures
 :Fix: Each ``meas`` in the testbench is redirected to /dev/null, and only the
    resolve figures are echoed.
 :Run: ``signoff sim signoff/dunlin.toml latch --corner typical``.
+
+Latch testbench clocked from a buffer the tree no longer uses
+-------------------------------------------------------------
+
+:Symptom: The latch testbench drove the cell from a clkbuf_4 with a lumped
+   70 fF, while dunlin_half takes its clock from the inverter tree.
+:Cause: The clock tree moved to clkinv_2 and clkinv_4 stages to hold the duty
+   cycle, and the testbench kept the older driver.
+:Fix: The testbench instantiates dunlin_clktree and loads both branches with
+   the other fifteen clock pins (8.3 fF each). resolve_ns at slow_cold moved
+   from 1.72 ns to 1.74 ns.
+:Run: ``signoff sim signoff/dunlin.toml latch --corner slow_cold``.
+
+Triangle check showed an aperture that depended on direction
+------------------------------------------------------------
+
+:Symptom: In the slow_cold triangle check of dunlin_fdc, a falling crossing
+   of o - ob had to lead the falling clock edge by 1.4 ns to be marked in its
+   own clock, and a rising one by only 0.3 ns.
+:Cause: The stimulus, not the cell. An ngspice pulse source with zero pulse
+   width and rise and fall times of half its period gives a slow ramp and an
+   abrupt drop, so one direction followed an overdrive of 1 V and the other
+   one of 0.19 V. The preamplifier output that collapses to about 10 mV under
+   the larger overdrive recovers more slowly.
+:Fix: Sine sources on o and ob. Both directions now need a lead between
+   1.06 ns and 1.16 ns, the preamplifier's delay after an overdrive of about
+   0.7 V.
+:Run: Scratch check of one dunlin_fdc at slow_cold, 12.5 MHz sine through
+   1 Mohm, 4.1 us.

@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# results.py  results table of README.md from a sign-off run
+# ----------------------------------------------------------------------------
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "dunlin.limits.toml"
+README = ROOT / "README.md"
+BEGIN = "<!-- results: written by scripts/results.py -->"
+END = "<!-- end of results -->"
+
+# figures of the model bench come from the model, the rest from SPICE
+SOURCE = {"schematic": "schematic", "extracted": "extracted", "c": "extracted", "rc": "extracted"}
+
+
+class ResultsError(RuntimeError):
+    pass
+
+
+def rows_of(limits):
+    return {row["name"]: row for row in tomllib.loads(limits.read_text())["spec"]}
+
+
+def bound(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f"at least {row['min']:g}"
+    return f"at most {row['max']:g}"
+
+
+def within(row, value):
+    return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+
+
+def source(row, netlist):
+    if row["figure"].startswith("model."):
+        return "model"
+    if netlist not in SOURCE:
+        raise ResultsError(f"row {row['name']}: unknown netlist '{netlist}'")
+    return SOURCE[netlist]
+
+
+def table(values, limits, run):
+    rows = rows_of(limits)
+    lines = [
+        BEGIN,
+        f"The figures below come from {run}. A row that is absent was not measured "
+        "in that run and stands in signoff/pending.",
+        "",
+        "| Row | Corner | Figure | Unit | Limit | Source | Status |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    with open(values, newline="") as stream:
+        records = list(csv.DictReader(stream))
+    if not records:
+        raise ResultsError(f"{values} holds no figure")
+    for record in records:
+        name = record["row"]
+        if name not in rows:
+            raise ResultsError(f"{values}: row '{name}' is not in the limits")
+        row = rows[name]
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise ResultsError(f"{values}: row '{name}' has no number") from None
+        status = "met" if within(row, value) else "unmet"
+        if row.get("stretch"):
+            status += " (stretch)"
+        lines.append(f"| {name} | {record['where']} | {value:.4g} | {record['unit']} | "
+                     f"{bound(row)} | {source(row, record['netlist'])} | {status} |")
+    lines.append(END)
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the results table of README.md")
+    parser.add_argument("values", type=Path, help="values.csv of a sign-off run")
+    parser.add_argument("--run", required=True, help="words naming the run, for the table's sentence")
+    arguments = parser.parse_args()
+    try:
+        text = table(arguments.values, LIMITS, arguments.run)
+        readme = README.read_text()
+        pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.DOTALL)
+        if not pattern.search(readme):
+            raise ResultsError("README.md has no results markers")
+        README.write_text(pattern.sub(lambda _: text, readme))
+    except (OSError, ResultsError) as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -14,7 +14,8 @@ Counts per clock are c = 16 f_ring / f_clk in each half (0 to 8), and d[n] = c_p
 
 ## 1. Results
 
-RESULTS_TABLE
+<!-- results: written by scripts/results.py -->
+<!-- end of results -->
 
 ## 2. Use
 
