@@ -13,8 +13,7 @@ import numpy as np
 from dunlin import measure, spice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
-CELL_FILES = [ROOT / "cells" / name for name in
-              ("dunlin_fdc.spice", "dunlin_half.spice", "dunlin_adc.spice")]
+CELLS = ROOT / "cells"
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -37,18 +36,15 @@ MID_LEVEL       = 2
 SAMPLE_AHEAD    = 0.25e-9    # marks are read this long before the next rising edge
 RING_HIGH       = 1.0        # .ic level of a high ring node, near the ring's supply
 STEP            = 0.2e-9     # largest time step
-
-# power parts run at mid-scale
-PARTS_SETTLE    = 15
-PARTS_CLOCKS    = 20
-PARTS_TOLERANCE = 0.03
+RELTOL          = 2e-3
 
 HALVES = ("p", "n")
 
+# supply groups of the split top cell, and the figure of each power part
 PART_FIGURES = {
     "vdd_tune_p": "power_tune_ring_p_uw",
-    "vdd_tune_n": "power_tune_ring_n_uw",
     "vdd_fdc_p":  "power_fdc_p_uw",
+    "vdd_tune_n": "power_tune_ring_n_uw",
     "vdd_fdc_n":  "power_fdc_n_uw",
     "vdd_clk":    "power_clktree_uw",
     "inp":        "power_inp_uw",
@@ -80,11 +76,13 @@ def logical_lines(text):
     return lines
 
 
-def split_supply(text, cell, name, supply_of):
+def split_supply(text, cell, name, route):
     """Copy of subcircuit cell whose vdd is split into one port per group.
 
-    supply_of(subcircuit) names the supply net of an instance of that
-    subcircuit. Returns the new subcircuit's text and its ports.
+    route(instance, subcircuit, nodes) gives the subcircuit to instantiate
+    and the nets that replace vdd on that line. Devices are routed with
+    subcircuit None. Returns the new subcircuit's text and its ports, with
+    the group supplies in place of vdd in the order they first appear.
     """
     body = None
     ports = None
@@ -111,16 +109,22 @@ def split_supply(text, cell, name, supply_of):
         nodes = [token for token in tokens[1:] if "=" not in token]
         params = [token for token in tokens[1:] if "=" in token]
         if tokens[0][0].lower() == "x":
-            supply = supply_of(nodes[-1].lower())
-            connected = nodes[:-1]
+            connected, subcircuit = nodes[:-1], nodes[-1]
+            used, nets = route(tokens[0].lower(), subcircuit.lower(), [n.lower() for n in connected])
         else:
-            supply = supply_of(None)
-            connected = nodes
-        if "vdd" in (node.lower() for node in connected):
-            nodes = [supply if node.lower() == "vdd" else node for node in connected] + nodes[len(connected):]
-            if supply not in supplies:
-                supplies.append(supply)
-        lines.append(" ".join([tokens[0]] + nodes + params))
+            connected, subcircuit = nodes, None
+            used, nets = route(tokens[0].lower(), None, [n.lower() for n in connected])
+
+        hits = [node.lower() for node in connected].count("vdd")
+        if hits and len(nets) > 1 and hits != 1:
+            raise ConversionError(f"{cell}: {tokens[0]} has vdd on {hits} pins, cannot split it")
+        rewired = []
+        for node in connected:
+            rewired += nets if node.lower() == "vdd" else [node]
+        if hits:
+            supplies += [net for net in nets if net not in supplies]
+        tail = [used or subcircuit] if subcircuit else []
+        lines.append(" ".join([tokens[0]] + rewired + tail + params))
 
     index = ports.index("vdd")
     ports = ports[:index] + supplies + ports[index + 1:]
@@ -128,15 +132,77 @@ def split_supply(text, cell, name, supply_of):
     return text, ports
 
 
+def split_top():
+    """dunlin_adc and dunlin_half with one supply per block group."""
+    half_text, half_ports = split_supply(
+        (CELLS / "dunlin_half.spice").read_text(), "dunlin_half", "dunlin_half_split",
+        lambda instance, cell, nodes: (None, ["vdd_fdc" if cell == "dunlin_fdc" else "vdd_tune"]))
+    groups = [port for port in half_ports if port.startswith("vdd_")]
+
+    def route(instance, cell, nodes):
+        if cell == "dunlin_half":
+            halves = [half for half in HALVES if f"in{half}" in nodes]
+            if len(halves) != 1:
+                raise ConversionError(f"dunlin_adc: {instance} is on neither input alone")
+            return "dunlin_half_split", [f"{group}_{halves[0]}" for group in groups]
+        if cell == "dunlin_clktree":
+            return None, ["vdd_clk"]
+        raise ConversionError(f"dunlin_adc: {instance} ({cell or 'device'}) belongs to no supply group")
+
+    top_text, top_ports = split_supply(
+        (CELLS / "dunlin_adc.spice").read_text(), "dunlin_adc", "dunlin_adc_split", route)
+    supplies = [port for port in top_ports if port.startswith("vdd_")]
+    if sorted(supplies) != sorted(part for part in PART_FIGURES if part.startswith("vdd_")):
+        raise ConversionError(f"split top cell has supplies {' '.join(supplies)}")
+    return half_text + "\n\n" + top_text, top_ports, supplies
+
+
 # ----------------------------------------------------------------------------
-# Decks
+# Deck
 # ----------------------------------------------------------------------------
 
-def source_lines(vdd, code, inputs):
-    """Supply-independent stimulus: inputs, clock and static pins."""
+def mark_names():
+    return [f"q{half}{k}" for half in HALVES for k in range(8)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def level_inputs():
+    """Input waveforms of the five levels, the first held through the pre-roll."""
+    inputs = {}
+    for half, sign in (("p", 1), ("n", -1)):
+        points = [(0, COMMON_MODE + sign * LEVELS[0] * FULL_SCALE / 2)]
+        for index in range(1, len(LEVELS)):
+            start = PREROLL + index * CLOCKS * PERIOD
+            points.append((start, points[-1][1]))
+            points.append((start + INPUT_EDGE, COMMON_MODE + sign * LEVELS[index] * FULL_SCALE / 2))
+        inputs[half] = pwl(points)
+    return inputs
+
+
+def conversion_deck(header, netlist, vdd, code):
+    top, ports, supplies = split_top()
+    stop = PREROLL + len(LEVELS) * CLOCKS * PERIOD + CLOCK_DELAY + 1e-9
     high = PERIOD / 2 - CLOCK_EDGE
     trim1, trim0 = (code >> 1) & 1, code & 1
+    inputs = level_inputs()
+    nets = {port: port for port in ports}
+    nets["vss"] = "0"
+
     lines = [
+        "conv whole converter, five DC levels",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{CELLS / "dunlin_fdc.spice"}"',
+        "",
+        "* top cell with one supply per block group",
+        top,
+        "",
+        "* supplies, the back-end's apart",
+    ] + [f"v{supply} {supply} 0 {vdd}" for supply in supplies + ["vdd_load"]] + [
+        "",
         "* inputs",
         f"vinp inp_source 0 {inputs['p']}",
         f"rinp inp_source inp {INPUT_OHM}",
@@ -155,121 +221,39 @@ def source_lines(vdd, code, inputs):
         f"rtrim1 trim1_source trim1 {STATIC_OHM}",
         f"vtrim0 trim0_source 0 {trim0 * vdd}",
         f"rtrim0 trim0_source trim0 {STATIC_OHM}",
+        "",
+        "x_adc " + " ".join(nets[port] for port in ports) + " dunlin_adc_split",
+        "",
+        "* back-end inputs on the marks",
     ]
-    return lines
-
-
-def mark_names():
-    return [f"q{half}{k}" for half in HALVES for k in range(8)]
-
-
-def load_lines(supply):
-    lines = ["* back-end inputs on the marks"]
     for mark in mark_names():
-        lines.append(f"x_load_{mark} {mark} 0 0 {supply} {supply} load_{mark} sky130_fd_sc_hd__inv_1")
-    return lines
+        lines.append(f"x_load_{mark} {mark} 0 0 vdd_load vdd_load load_{mark} sky130_fd_sc_hd__inv_1")
 
-
-def running_start(prefix):
-    """.ic of a running ring in each half, away from the latched o_k = ob_k states."""
-    lines = ["* rings started running"]
+    lines += ["", "* rings started running, away from the latched o_k = ob_k states"]
     for half in HALVES:
         for k in range(8):
-            high = RING_HIGH if k % 2 == 0 else 0.0
-            lines.append(f".ic v({prefix}x_{half}.o{k})={high} v({prefix}x_{half}.ob{k})={RING_HIGH - high}")
-    return lines
+            level = RING_HIGH if k % 2 == 0 else 0.0
+            lines.append(f".ic v(x_adc.x_{half}.o{k})={level} v(x_adc.x_{half}.ob{k})={RING_HIGH - level}")
 
-
-def control_lines(saves, stop, raw):
-    return [
+    saves = ["v(clk)", "v(inp)", "v(inn)", "vinp#branch", "vinn#branch"] + \
+            [f"v{supply}#branch" for supply in supplies] + \
+            [f"v({mark})" for mark in mark_names()] + \
+            [f"v(x_adc.clk{half})" for half in HALVES] + \
+            [f"v(x_adc.x_{half}.{node}0)" for half in HALVES for node in ("o", "ob")]
+    # A relative tolerance of 2e-3 saves a tenth of the Newton iterations and
+    # moves the ring periods by under 0.05% against the default.
+    lines += [
+        "",
+        f".option reltol={RELTOL:g}",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
         "save " + " ".join(saves),
         f"tran {STEP:.6g} {stop:.6g}",
-        f"write {raw}",
+        "write conv.raw",
         ".endc",
         ".end",
     ]
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
-
-
-def level_inputs(vdd):
-    """Input waveforms of the five levels, the first held through the pre-roll."""
-    inputs = {}
-    for half, sign in (("p", 1), ("n", -1)):
-        points = [(0, COMMON_MODE + sign * LEVELS[0] * FULL_SCALE / 2)]
-        for index in range(1, len(LEVELS)):
-            start = PREROLL + index * CLOCKS * PERIOD
-            points.append((start, points[-1][1]))
-            points.append((start + INPUT_EDGE, COMMON_MODE + sign * LEVELS[index] * FULL_SCALE / 2))
-        inputs[half] = pwl(points)
-    return inputs
-
-
-def includes(header, netlist):
-    return [f'.include "{header}"', f'.include "{netlist}"'] + \
-           [f'.include "{path}"' for path in CELL_FILES]
-
-
-def conversion_deck(header, netlist, vdd, code):
-    stop = PREROLL + len(LEVELS) * CLOCKS * PERIOD + CLOCK_DELAY + 1e-9
-    ports = "vdd 0 inp inn clk range_l trim1 trim0 " + " ".join(mark_names())
-    saves = ["v(clk)", "v(inp)", "v(inn)", "vdd#branch", "vinp#branch", "vinn#branch"] + \
-            [f"v({mark})" for mark in mark_names()]
-    lines = ["conv whole converter, five DC levels"] + includes(header, netlist) + [
-        "",
-        "* supplies, the back-end's apart",
-        f"vdd vdd 0 {vdd}",
-        f"vvdd_load vdd_load 0 {vdd}",
-        "",
-    ] + source_lines(vdd, code, level_inputs(vdd)) + [
-        "",
-        f"x_adc {ports} dunlin_adc",
-        "",
-    ] + load_lines("vdd_load") + [""] + running_start("x_adc.") + [""] + \
-        control_lines(saves, stop, "conv.raw")
-    return "\n".join(lines) + "\n"
-
-
-def parts_deck(header, netlist, vdd, code):
-    """Mid-scale run of the same blocks, each group on a supply of its own."""
-    half_text = (ROOT / "cells" / "dunlin_half.spice").read_text()
-    parts, ports = split_supply(
-        half_text, "dunlin_half", "dunlin_half_parts",
-        lambda cell: "vdd_fdc" if cell == "dunlin_fdc" else "vdd_tune")
-
-    supplies = []
-    instances = []
-    for half in HALVES:
-        nets = {"vin": f"in{half}", "clk": f"clk{half}", "vss": "0",
-                "range_l": "range_l", "trim1": "trim1", "trim0": "trim0",
-                "vdd_tune": f"vdd_tune_{half}", "vdd_fdc": f"vdd_fdc_{half}"}
-        nets.update({f"q{k}": f"q{half}{k}" for k in range(8)})
-        unknown = [port for port in ports if port not in nets]
-        if unknown:
-            raise ConversionError(f"dunlin_half has unexpected ports {' '.join(unknown)}")
-        instances.append(f"x_{half} " + " ".join(nets[port] for port in ports) + " dunlin_half_parts")
-        supplies += [f"vdd_tune_{half}", f"vdd_fdc_{half}"]
-    instances.append("x_clk clk clkp clkn vdd_clk 0 dunlin_clktree")
-    supplies += ["vdd_clk", "vdd_load"]
-
-    stop = CLOCK_DELAY + (PARTS_SETTLE + PARTS_CLOCKS) * PERIOD + 1e-9
-    mid = {half: f"dc {COMMON_MODE}" for half in HALVES}
-    saves = ["v(clk)", "v(inp)", "v(inn)", "vinp#branch", "vinn#branch"] + \
-            [f"v{supply}#branch" for supply in supplies]
-    lines = ["conv power parts at mid-scale"] + includes(header, netlist) + [
-        "",
-        parts,
-        "",
-        "* supplies",
-    ] + [f"v{supply} {supply} 0 {vdd}" for supply in supplies] + [""] + \
-        source_lines(vdd, code, mid) + [""] + instances + [""] + \
-        load_lines("vdd_load") + [""] + running_start("") + [""] + \
-        control_lines(saves, stop, "parts.raw")
     return "\n".join(lines) + "\n", supplies
 
 
@@ -295,15 +279,17 @@ def rising_edges(table, vdd, expected):
 
 
 def convert(table, vdd):
-    """Mean difference count of each level, with the toggle check of every stage."""
+    """Mean difference count and ring frequencies of each level.
+
+    Fails when a stage did not toggle in a level's first clocks.
+    """
     time = table["time"]
     edges = rising_edges(table, vdd, round(PREROLL / PERIOD) + len(LEVELS) * CLOCKS + 1)
     marks = [table[f"v({mark})"] for mark in mark_names()]
     levels = measure.sample_marks(time, marks, edges[1:], vdd, -SAMPLE_AHEAD)
     opens = edges[:-1]
 
-    means = []
-    windows = []
+    results = []
     for index in range(len(LEVELS)):
         start = PREROLL + index * CLOCKS * PERIOD
         clocks = np.nonzero((opens >= start) & (opens < start + CLOCKS * PERIOD))[0]
@@ -317,11 +303,48 @@ def convert(table, vdd):
                 f"level {index + 1}: no mark on {' '.join(silent)} in its first {SETTLE} clocks")
 
         kept = clocks[SETTLE:]
+        window = (edges[kept[0]], edges[kept[-1] + 1])
         positive = measure.counts(levels[kept, :8])
         negative = measure.counts(levels[kept, 8:])
-        means.append(float(np.mean(positive - negative)))
-        windows.append((edges[kept[0]], edges[kept[-1] + 1]))
-    return means, windows
+        rings = {}
+        for half in HALVES:
+            wave = table[f"v(x_adc.x_{half}.o0)"] - table[f"v(x_adc.x_{half}.ob0)"]
+            try:
+                rings[half] = measure.frequency(time, wave, *window, min_periods=1)
+            except measure.MeasureError:
+                rings[half] = None
+        results.append({"mean": float(np.mean(positive - negative)), "window": window,
+                        "rings": rings})
+    return results
+
+
+def pulse_shape(time, wave, vdd, start):
+    """Duty cycle in percent, and mean 10-90% rise and fall times, after start."""
+    def after(values):
+        return values[values > start]
+
+    rises = after(measure.crossings(time, wave, vdd / 2, "rise"))
+    falls = after(measure.crossings(time, wave, vdd / 2, "fall"))
+    if len(rises) < 3 or len(falls) < 3:
+        raise ConversionError("clock pin has fewer than three edges")
+    falls = falls[falls > rises[0]]
+    cycles = min(len(rises) - 1, len(falls))
+    duty = 100 * np.mean((falls[:cycles] - rises[:cycles]) / np.diff(rises)[:cycles])
+
+    def transition(edge, first, last):
+        starts = measure.crossings(time, wave, first * vdd, edge)
+        ends = measure.crossings(time, wave, last * vdd, edge)
+        middles = rises if edge == "rise" else falls
+        spans = []
+        for middle in middles:
+            before = starts[starts < middle]
+            beyond = ends[ends > middle]
+            if len(before) == 0 or len(beyond) == 0:
+                raise ConversionError(f"clock pin edge at {middle:.4g} s is not whole")
+            spans.append(beyond[0] - before[-1])
+        return float(np.mean(spans))
+
+    return duty, transition("rise", 0.1, 0.9), transition("fall", 0.9, 0.1)
 
 
 def pin_power(table, half, start, stop):
@@ -331,20 +354,10 @@ def pin_power(table, half, start, stop):
     return abs(average(time, power, start, stop))
 
 
-def main_power(table, vdd, window):
+def power_parts(table, vdd, supplies, window):
     start, stop = window
-    supply = vdd * -average(table["time"], table["i(vdd)"], start, stop)
-    return supply + sum(pin_power(table, half, start, stop) for half in HALVES)
-
-
-def parts_power(table, vdd, supplies):
-    edges = rising_edges(table, vdd, PARTS_SETTLE + PARTS_CLOCKS + 1)
-    start, stop = edges[PARTS_SETTLE], edges[PARTS_SETTLE + PARTS_CLOCKS]
-    parts = {}
-    for supply in supplies:
-        if supply == "vdd_load":
-            continue
-        parts[supply] = vdd * -average(table["time"], table[f"i(v{supply})"], start, stop)
+    parts = {supply: vdd * -average(table["time"], table[f"i(v{supply})"], start, stop)
+             for supply in supplies}
     for half in HALVES:
         parts[f"in{half}"] = pin_power(table, half, start, stop)
     return parts
@@ -354,11 +367,9 @@ def parts_power(table, vdd, supplies):
 # Bench
 # ----------------------------------------------------------------------------
 
-def simulate(folder, name, text, vectors):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    spice.run_ngspice(deck)
-    return spice.read_raw(folder / f"{name}.raw", names=vectors)
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def run(folder, header, netlist, vdd, search=None):
@@ -370,28 +381,52 @@ def run(folder, header, netlist, vdd, search=None):
     code, _ = search(folder / "trim", header, netlist)
     if code not in range(4):
         raise ConversionError(f"trim search returned code {code}")
-    print(f"conv: trim code {code}", file=sys.stderr)
     figures["trim_code"] = code
+    searched = cpu_minutes()
+    print(f"conv: trim code {code}, search {searched:.1f} CPU minutes", file=sys.stderr)
 
     # five levels
-    table = simulate(folder, "conv", conversion_deck(header, netlist, vdd, code),
-                     ["v(clk)", "i(vdd)"] + [f"v({mark})" for mark in mark_names()])
-    means, windows = convert(table, vdd)
-    for index, mean in enumerate(means):
-        figures[f"mean_level{index + 1}"] = mean
+    text, supplies = conversion_deck(header, netlist, vdd, code)
+    deck = folder / "conv.sp"
+    deck.write_text(text)
+    spice.run_ngspice(deck)
+    vectors = ["v(clk)", "i(vinp)", "i(vinn)", "v(inp)", "v(inn)"] + \
+              [f"i(v{supply})" for supply in supplies] + \
+              [f"v({mark})" for mark in mark_names()] + \
+              [f"v(x_adc.clk{half})" for half in HALVES] + \
+              [f"v(x_adc.x_{half}.{node}0)" for half in HALVES for node in ("o", "ob")]
+    table = spice.read_raw(folder / "conv.raw", names=vectors)
+    print(f"conv: conversion {cpu_minutes() - searched:.1f} CPU minutes", file=sys.stderr)
+
+    results = convert(table, vdd)
+    means = [result["mean"] for result in results]
+    for index, result in enumerate(results):
+        figures[f"mean_level{index + 1}"] = result["mean"]
+        rings = result["rings"]
+        if None in rings.values():
+            print(f"conv: level {index + 1} mean {result['mean']:+.3f}, "
+                  "a ring is too slow for a whole period in the window", file=sys.stderr)
+            continue
+        expected = 16 * (rings["p"] - rings["n"]) * PERIOD
+        print(f"conv: level {index + 1} mean {result['mean']:+.3f}, rings "
+              f"{rings['p'] / 1e6:.3f} and {rings['n'] / 1e6:.3f} MHz, "
+              f"16 df/f_clk {expected:+.3f}", file=sys.stderr)
     figures["min_step"] = float(np.min(np.diff(means)))
 
-    # power at mid-scale, and its parts
-    total = main_power(table, vdd, windows[MID_LEVEL])
-    text, supplies = parts_deck(header, netlist, vdd, code)
-    parts = parts_power(simulate(folder, "parts", text, ["v(clk)"]), vdd, supplies)
-    if abs(sum(parts.values()) - total) > PARTS_TOLERANCE * total:
-        raise ConversionError(
-            f"power parts add to {sum(parts.values()) * 1e6:.1f} uW, "
-            f"the whole converter draws {total * 1e6:.1f} uW")
-    figures["power_uw"] = total * 1e6
+    # power at mid-scale, by supply group and input pin
+    parts = power_parts(table, vdd, supplies, results[MID_LEVEL]["window"])
+    figures["power_uw"] = sum(parts.values()) * 1e6
     for part, value in parts.items():
         figures[PART_FIGURES[part]] = value * 1e6
+
+    # Clock at the FDC pins, the branch farther from 50% duty and the slower
+    # edges. These are read on the conversion run's own time points, so they
+    # are coarser than a run of the tree alone.
+    shapes = [pulse_shape(table["time"], table[f"v(x_adc.clk{half})"], vdd, PREROLL)
+              for half in HALVES]
+    figures["clock_duty_pct"] = max((shape[0] for shape in shapes), key=lambda duty: abs(duty - 50))
+    figures["clock_rise_ps"] = max(shape[1] for shape in shapes) * 1e12
+    figures["clock_fall_ps"] = max(shape[2] for shape in shapes) * 1e12
     return figures
 
 
@@ -408,8 +443,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"conv: {(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU minutes", file=sys.stderr)
+    print(f"conv: {cpu_minutes():.1f} CPU minutes", file=sys.stderr)
     return 0
 
 

@@ -12,13 +12,15 @@ from dunlin import measure, spice, trim
 
 FULL_SCALE = 1.8
 LEVELS     = 5
-FLOOR      = 2.0e6        # lowest f(0) of any code, ss at -40 C and 1.62 V
+FLOOR_COLD = 1.2e6        # lowest f(0) of any code, ss at -40 C and 1.62 V
+FLOOR      = 2.5e6        # lowest f(0) of any code from 27 C up
 
 
-def run(folder, header, netlist, vdd):
+def run(folder, header, netlist, vdd, temp):
     levels = measure.cosine_levels(0, FULL_SCALE, LEVELS)
+    floor = FLOOR_COLD if temp < 0 else FLOOR
     results = trim.sweep(Path(folder) / "drift", header, netlist, vdd, levels,
-                         name="drift", floor=FLOOR)
+                         name="drift", floor=floor)
     figures = {}
     for code, frequencies in results.items():
         figures[f"f0_code{code}_mhz"] = frequencies[0] / 1e6
@@ -31,7 +33,8 @@ def run(folder, header, netlist, vdd):
 def main():
     try:
         figures = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                      os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+                      os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+                      float(os.environ["SIGNOFF_TEMP"]))
     except (trim.TrimError, measure.MeasureError, spice.SpiceError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1

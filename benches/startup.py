@@ -12,8 +12,6 @@ import numpy as np
 
 from dunlin import measure, spice, trim
 
-ROOT = Path(__file__).resolve().parents[1]
-CELL_FILES = [ROOT / "cells" / name for name in ("dunlin_fdc.spice", "dunlin_half.spice")]
 
 # ----------------------------------------------------------------------------
 # Cases
@@ -58,7 +56,7 @@ def case_deck(header, netlist, vdd, code, start, vin, stop, raw):
         f"startup of one half, {start}, {vin} V",
         f'.include "{header}"',
         f'.include "{netlist}"',
-    ] + [f'.include "{path}"' for path in CELL_FILES] + [
+        f'.include "{trim.HALF_DECK}"',
         "",
         "* supply",
         f"vdd vdd 0 {supply}",
@@ -80,10 +78,8 @@ def case_deck(header, netlist, vdd, code, start, vin, stop, raw):
         f"vtrim0 trim0_source 0 {supply if trim0 else 0}",
         f"rtrim0 trim0_source trim0 {STATIC_OHM}",
         "",
-        "xh in clk range_l trim1 trim0 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 dunlin_half",
-        "",
-        "* back-end inputs on the marks",
-    ] + [f"x_load{k} q{k} 0 0 vdd vdd load{k} sky130_fd_sc_hd__inv_1" for k in range(8)]
+        "xh in clk range_l trim1 trim0 vdd 0 vtof_half",
+    ]
 
     if start.startswith("latched"):
         offset = 0 if start == "latched_even" else 1

@@ -31,8 +31,10 @@ def run(folder, header, netlist, vdd):
     # levels at the corner's own supply and temperature
     inside = list(measure.cosine_levels(0, FULL_SCALE, LEVELS))
     levels = inside + OVERRANGE
+    points = {}
     frequencies = trim.sweep(folder / "vtof", header, netlist, vdd, levels,
-                             codes=[code], name="vtof", floor=FLOOR)[code]
+                             codes=[code], name="vtof", floor=FLOOR, points=points)[code]
+    current, vt = points[code]
     curve = frequencies[:LEVELS]
     top = frequencies[LEVELS - 1:]
     if np.any(np.diff(top) <= 0):
@@ -40,14 +42,29 @@ def run(folder, header, netlist, vdd):
             "frequency is not rising from 1.8 V to 1.98 V: " +
             ", ".join(f"{value / 1e6:.3f} MHz" for value in top))
 
-    return {
+    # ring current per MHz over the span
+    rise = curve[-1] - curve[0]
+    if rise <= 0:
+        raise VtofError(f"frequency does not rise over the input range: {rise / 1e6:.3f} MHz")
+    k = (current[LEVELS - 1] - current[0]) / rise * 1e12
+    if not 0 < k < 10:
+        raise VtofError(f"ring current per MHz of {k:.3g} uA is not plausible")
+
+    figures = {
         "hd3_dbc":         measure.harmonic_dbc(inside, curve, 0, FULL_SCALE, 3),
         "fmax_mhz":        np.max(curve) / 1e6,
-        "span_mhz":        (curve[-1] - curve[0]) / 1e6,
+        "span_mhz":        rise / 1e6,
         "f0_mhz":          curve[0] / 1e6,
         "f_overrange_mhz": frequencies[-1] / 1e6,
+        "k_ua_per_mhz":    k,
         "trim_code":       code,
     }
+    for index, level in enumerate(levels):
+        label = f"{level:.3f}".replace(".", "v")
+        figures[f"f_mhz_{label}"] = frequencies[index] / 1e6
+        figures[f"ring_ua_{label}"] = current[index] * 1e6
+        figures[f"vt_v_{label}"] = vt[index]
+    return figures
 
 
 def main():

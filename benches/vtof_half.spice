@@ -10,8 +10,9 @@
 x_tune  vin vt range_l trim1 trim0 vdd vss dunlin_tune
 x_bias  vt vdd vss dunlin_bias
 
-* ring
-x_ring  vt vss o0 o1 o2 o3 o4 o5 o6 o7 ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 dunlin_ring
+* ring, its supply current read by a 0 V ammeter
+vring   vt vt_ring 0
+x_ring  vt_ring vss o0 o1 o2 o3 o4 o5 o6 o7 ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 dunlin_ring
 
 * clock branch of one half
 x_clk   clk vss vss vdd vdd clk_latch sky130_fd_sc_hd__clkbuf_4

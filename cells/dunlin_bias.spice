@@ -4,17 +4,17 @@
 
 .subckt dunlin_bias vt vdd vss
 
-* The current into vt is 7.9 Vgs(xmn1)/Rs from the reference, plus 5.5 times
-* the current of a follower from vt across Rf. The follower cancels most of
-* the 3/a + R2 conductance that the network puts on vt, so the ring is tuned
-* in current mode and the shunt no longer bends f against vin at its low
-* end. Vgs/Rs falls with temperature as the pull-up threshold does, which
-* keeps f(0) between 5 MHz and 11 MHz over the corners.
+* The current into vt is 6.45 Vgs(xmn1)/Rs from the reference, plus 5.5
+* times the current of a follower from vt across Rf. The follower cancels
+* most of the 1.5/u to 1.64/u that the network puts on vt, so the ring is
+* tuned in current mode and the shunt no longer bends f against vin at its
+* low end. Rs and Rf use the network's unit, so every current here follows
+* the network's over the resistor corners.
 
 * reference, Vgs of xmn1 across Rs
-xrs0  x    rs1  vss sky130_fd_pr__res_high_po w=1 l=240.5
-xrs1  rs1  rs2  vss sky130_fd_pr__res_high_po w=1 l=240.5
-xrs2  rs2  vss  vss sky130_fd_pr__res_high_po w=1 l=240.5
+xrs0  x    rs1  vss sky130_fd_pr__res_high_po w=1 l=190
+xrs1  rs1  rs2  vss sky130_fd_pr__res_high_po w=1 l=190
+xrs2  rs2  vss  vss sky130_fd_pr__res_high_po w=1 l=190
 xmn1  y    x    vss vss sky130_fd_pr__nfet_01v8_lvt w=32   l=1    ad=9.28  as=9.28  pd=64.6 ps=64.6 $ deep in weak inversion, for a steep Vgs drift
 xmn2  p    y    x   vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58 ps=8.58 $ follower, lvt for headroom at 1.62 V
 xmp3  p    p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6 $ L = 2 um, 5% rise over the supply range, gate settles in 30 ns
@@ -33,19 +33,18 @@ xms3  p    s    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.122 as=0.
 * the reference could not leave the start-up state.
 
 * reference output into vt
-xmo0  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=2    ad=2.61  as=2.61  pd=18.6 ps=18.6 $ 1.125 of xmp3, trims f(0) at typical
-xmo1  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=2    ad=2.61  as=2.61  pd=18.6 ps=18.6
-xmo2  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=2    ad=2.61  as=2.61  pd=18.6 ps=18.6
-xmo3  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=2    ad=2.61  as=2.61  pd=18.6 ps=18.6
-xmo4  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=2    ad=2.61  as=2.61  pd=18.6 ps=18.6
-xmo5  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=2    ad=2.61  as=2.61  pd=18.6 ps=18.6
-xmo6  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=2    ad=2.61  as=2.61  pd=18.6 ps=18.6
+xmo0  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.6  l=2    ad=2.494 as=2.494 pd=17.8 ps=17.8 $ 1.075 of xmp3, sets f(0) at typical
+xmo1  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.6  l=2    ad=2.494 as=2.494 pd=17.8 ps=17.8
+xmo2  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.6  l=2    ad=2.494 as=2.494 pd=17.8 ps=17.8
+xmo3  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.6  l=2    ad=2.494 as=2.494 pd=17.8 ps=17.8
+xmo4  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.6  l=2    ad=2.494 as=2.494 pd=17.8 ps=17.8
+xmo5  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.6  l=2    ad=2.494 as=2.494 pd=17.8 ps=17.8
 
 * follower of vt across Rf, mirrored back into vt
 xmn6  q    vt   f   vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
-xrf0  f    rf1  vss sky130_fd_pr__res_high_po w=1 l=240.5
-xrf1  rf1  rf2  vss sky130_fd_pr__res_high_po w=1 l=240.5
-xrf2  rf2  vss  vss sky130_fd_pr__res_high_po w=1 l=240.5
+xrf0  f    rf1  vss sky130_fd_pr__res_high_po w=1 l=190
+xrf1  rf1  rf2  vss sky130_fd_pr__res_high_po w=1 l=190
+xrf2  rf2  vss  vss sky130_fd_pr__res_high_po w=1 l=190
 xmp7  q    q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58 ps=8.58 $ short, so q follows vt within about 20 ns at start-up
 xmi0  vt   q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4  l=1    ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 1.1 of xmp7, sets the cancelled share
 xmi1  vt   q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4  l=1    ad=1.276 as=1.276 pd=9.38 ps=9.38

@@ -46,12 +46,14 @@ SEARCH_LEVELS = 5
 FULL_SCALE    = 1.8
 CODES         = (0, 1, 2, 3)
 
-# Window on the 27 C, 1.80 V frequencies of a code, set from the measured
-# drift (Drift of the V-to-f curve, section 2). f(1.8 V) at most FMAX_27 keeps
-# fast_hot under the fmax row with 1.98 V still below 48 MHz, and a span of at
-# least SPAN_27 keeps slow_cold above the span row.
+# Window on the 27 C, 1.80 V frequencies of a code. The vtof runs at fast_hot
+# and slow_cold of this network measured f(1.8 V) 10.3% above its ff, 27 C
+# value (41.7 against 37.8 MHz) and a span 5% under its ss, 27 C value, so
+# FMAX_27 keeps fast_hot under the fmax row with 1.98 V below 48 MHz. SPAN_27
+# sits one code step under the typical span, which leaves every process at
+# least one code and holds the slow process to code 0.
 FMAX_27 = 40.5e6
-SPAN_27 = 21.5e6
+SPAN_27 = 27.5e6
 
 
 class TrimError(RuntimeError):
@@ -83,7 +85,10 @@ def input_pwl(levels, rows):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def sweep_deck(header, netlist, vdd, levels, rows, codes, temp=None, raw="sweep"):
+RING_PROBES = ["v(xh.vt)", "i(v.xh.vring)"]
+
+
+def sweep_deck(header, netlist, vdd, levels, rows, codes, temp=None, raw="sweep", probes=False):
     """One deck that runs one transient per trim code over the levels."""
     stop = rows[-1][2]
     high = PERIOD / 2 - CLOCK_EDGE
@@ -123,7 +128,7 @@ def sweep_deck(header, netlist, vdd, levels, rows, codes, temp=None, raw="sweep"
     lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
     if temp is not None:
         lines.append(f"option temp={temp}")
-    lines.append("save v(xh.o0) v(xh.ob0)")
+    lines.append("save v(xh.o0) v(xh.ob0)" + (" v(xh.vt) v.xh.vring#branch" if probes else ""))
     for code in codes:
         lines += [
             f"alter vtrim1 dc={((code >> 1) & 1) * vdd}",
@@ -148,24 +153,52 @@ def level_frequencies(table, levels, rows):
     return np.array(frequencies)
 
 
+def window_mean(time, value, start, stop):
+    """Time average of value between the first and last rising crossing of o0 - ob0."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise TrimError(f"no samples between {start:.4g} s and {stop:.4g} s")
+    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def level_operating_points(table, levels, rows):
+    """Ring supply current and vt at each level, averaged over whole periods."""
+    time = table["time"]
+    difference = table["v(xh.o0)"] - table["v(xh.ob0)"]
+    current, vt = [], []
+    for level, (_, start, stop) in zip(levels, rows):
+        edges = measure.crossings(time, difference)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if len(edges) < 2:
+            raise TrimError(f"no whole ring period at {level:.4g} V")
+        current.append(window_mean(time, table["i(v.xh.vring)"], edges[0], edges[-1]))
+        vt.append(window_mean(time, table["v(xh.vt)"], edges[0], edges[-1]))
+    return np.array(current), np.array(vt)
+
+
 def sweep(workdir, header, netlist, vdd, levels, codes=CODES, temp=None, name="sweep",
-          floor=F_FLOOR):
+          floor=F_FLOOR, points=None):
     """Frequencies at each level for each code, as {code: array}.
 
     floor is the lowest ring frequency expected at 0 V, which sizes the
-    measurement windows.
+    measurement windows. A dict given as points receives, for each code, the
+    ring's supply current and vt at each level.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     levels = [float(level) for level in levels]
     rows = schedule(levels, floor)
     deck = workdir / f"{name}.sp"
-    deck.write_text(sweep_deck(header, netlist, vdd, levels, rows, codes, temp, name))
+    probes = points is not None
+    deck.write_text(sweep_deck(header, netlist, vdd, levels, rows, codes, temp, name, probes))
     spice.run_ngspice(deck)
     results = {}
     for code in codes:
-        table = spice.read_raw(workdir / f"{name}_{code}.raw", names=["v(xh.o0)", "v(xh.ob0)"])
+        names = ["v(xh.o0)", "v(xh.ob0)"] + (RING_PROBES if probes else [])
+        table = spice.read_raw(workdir / f"{name}_{code}.raw", names=names)
         results[code] = level_frequencies(table, levels, rows)
+        if probes:
+            points[code] = level_operating_points(table, levels, rows)
     return results
 
 

@@ -25,3 +25,20 @@ Conversion bench over its CPU budget
    at typical with both steps and code 3, by the sign-off run of conv at
    typical, and by 150 ns runs of the deck with the step and tolerances
    varied.
+
+Conversion bench time after the step change
+   The sign-off run of conv at typical took 18.3 CPU minutes, of which the
+   trim search was 3.9, the whole-converter transient 12.7 and the separate
+   power-parts run 1.7. Each deck also spends 0.5 to 1 minute expanding the
+   kit's model subcircuits before its analysis starts, and the transient
+   needs close to six Newton iterations per time point whatever the step.
+   The parts run was removed. The conversion deck now feeds each block group
+   (tuning and ring, FDC cells, per half, and the clock tree) from a supply of
+   its own, so the mid-scale level gives the total and its parts in one run.
+   The relative tolerance was raised to 2e-3, which saves about 10% of the
+   Newton iterations. Against a 50 ps step on a 200 ns deck, the ring periods
+   moved by 0.14% at most with 0.2 ns and reltol 2e-3, by 0.56% with 0.3 ns,
+   and by 2% with 1 ns, so the step stays at 0.2 ns. Gear integration and a
+   looser abstol and vntol saved under 3% and were not kept. Shown by the
+   sign-off runs of conv at typical before and after, and by 200 ns runs of
+   the conversion deck with each setting.
