@@ -10,10 +10,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dunlin import trim  # noqa: E402
+from dunlin import spice, trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "doc" / "drift.rst"
+RUNS = ROOT / "build" / "signoff" / "dunlin.sim.drift" / "spec" / "drift"
+CORES = 2
 
 CORNERS = {"typical": "tt", "slow_cold": "ss, res and cap high", "fast_hot": "ff, res and cap low"}
 TEMPS   = [-40, 27, 125]
@@ -27,8 +29,8 @@ FMAX_MAX  = 45.0
 SPAN_MIN  = 20.0
 SPAN_AT   = ("slow_cold", -40, 1.62)
 
-LINE = re.compile(r"^drift (\w+) temp=(\S+) vdd=(\S+): (.*)$")
-FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
+TEMP_LINE = re.compile(r"^\.temp\s+(\S+)\s*$", re.MULTILINE)
+VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class DriftError(RuntimeError):
@@ -36,20 +38,29 @@ class DriftError(RuntimeError):
 
 
 def command(corner):
-    return ["signoff", "sim", "signoff/dunlin.toml", "drift", "--corner", corner,
+    return ["signoff", "sim", "signoff/dunlin.toml", "drift", "--corner", corner, "-j", str(CORES),
             "--at", "temp=" + ",".join(str(t) for t in TEMPS),
             "--at", "vdd=" + ",".join(str(v) for v in VDDS)]
 
 
-def collect(corner, output, returncode):
-    """Figures of every temperature and supply at one corner."""
+def collect(corner, returncode):
+    """Figures of every temperature and supply at one corner.
+
+    The summary line of signoff sim is cut short, so each point's own log and
+    header are read instead.
+    """
     runs = {}
-    for line in output.splitlines():
-        match = LINE.match(line.strip())
-        if not match or match.group(1) != corner:
+    for folder in sorted(RUNS.glob(f"{corner}*")):
+        header = folder / "header.spice"
+        log = folder / "command.log"
+        if not header.is_file() or not log.is_file():
             continue
-        key = (round(float(match.group(2))), round(float(match.group(3)), 2))
-        runs[key] = {name: float(value) for name, value in FIGURE.findall(match.group(4))}
+        text = header.read_text()
+        temps, vdds = TEMP_LINE.findall(text), VDD_LINE.findall(text)
+        if not temps or not vdds:
+            raise DriftError(f"{header} names no temperature or supply")
+        key = (round(float(temps[-1])), round(float(vdds[-1]), 2))
+        runs[key] = spice.read_figures(log.read_text())
     for temp in TEMPS:
         for vdd in VDDS:
             figures = runs.get((temp, vdd))
@@ -188,14 +199,14 @@ def document(data):
 
 
 def main():
-    # one corner at a time, since signoff runs its nine points side by side
+    # one corner at a time, each on two cores
     data = {}
     try:
         for corner in CORNERS:
             result = subprocess.run(command(corner), cwd=ROOT, stdout=subprocess.PIPE,
                                     stderr=subprocess.STDOUT, text=True)
             sys.stdout.write(result.stdout)
-            data[corner] = collect(corner, result.stdout, result.returncode)
+            data[corner] = collect(corner, result.returncode)
     except DriftError as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1
