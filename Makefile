@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/dunlin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff conv drift
+.PHONY: check test signoff conv drift kickback startup-mismatch
 
 # what CI runs
 check: test signoff
@@ -30,3 +30,31 @@ conv:
 # tune and ring over every code, temperature and supply, into doc/drift.rst
 drift:
 	PYTHONPATH=. $(PYTHON) scripts/drift.py
+
+# clock kickback against the slow_cold ring, into doc/kickback.rst
+kickback:
+	signoff sim $(CONFIG) kickback --corner slow_cold
+	PYTHONPATH=. $(PYTHON) scripts/kickback.py
+
+# start-up of fixed mismatch samples at typical and slow_cold
+MISMATCH_CORNERS ?= typical slow_cold
+MISMATCH_SAMPLES ?= 3
+MISMATCH_JOBS    ?= 2
+
+startup-mismatch:
+	@status=0; \
+	for corner in $(MISMATCH_CORNERS); do \
+	    signoff sim $(CONFIG) startup --corner $$corner --samples $(MISMATCH_SAMPLES) \
+	        -j $(MISMATCH_JOBS) --out build/signoff/dunlin.mismatch.$$corner || status=1; \
+	done; \
+	for corner in $(MISMATCH_CORNERS); do \
+	    for log in build/signoff/dunlin.mismatch.$$corner/spec/startup/*/command.log; do \
+	        run=$$(basename $$(dirname $$log)); \
+	        if grep -q '^time_ns =' $$log; then \
+	            echo "$$run $$(grep -E '^(time_ns|trim_code) =' $$log | tr '\n' ' ')$$(grep -o 'CPU time [0-9]* s' $$log)"; \
+	        else \
+	            echo "$$run failed: $$(tail -n 1 $$log)"; \
+	        fi; \
+	    done; \
+	done; \
+	exit $$status

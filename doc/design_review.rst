@@ -55,7 +55,8 @@ its row in signoff/pending.
      - Serious
      - Cross pair bounded from both sides, and start-up shown from rest,
        from .op and from .ic in both latched patterns, at 0 V and 1.8 V.
-     - startup bench, row startup, every corner
+     - startup bench, row startup, every corner, and
+       ``make startup-mismatch`` (Start-up under mismatch)
    * - DR-5
      - At slow_cold the code meant for ff leaves f(0) near 0.15 MHz and a
        start-up of several microseconds.
@@ -111,8 +112,8 @@ its row in signoff/pending.
      - Moderate
      - Kickback budgeted as a charge, under 2% of the node's transition
        charge.
-     - latch bench prints kickback_fc. The clocked against unclocked make
-       target is not built yet and stands in signoff/pending.
+     - latch bench prints kickback_fc, and ``make kickback`` compares the
+       ring clocked and unclocked at slow_cold (Latch kickback on the ring)
    * - DR-13
      - The slow_cold search picks its code at 1.62 V, and a crossing at
        1.98 V may search again and pick another, so no run shows one code
@@ -121,7 +122,7 @@ its row in signoff/pending.
      - Every search runs at 27 C and 1.80 V with the corner's process,
        resistor and capacitor models, and every bench prints trim_code.
      - trim_code of vtof, ranges, startup and conv at every corner, equal
-       within a process (Results, section 2)
+       within a process (Dunlin telemetry ADC, section 1)
    * - DR-14
      - A layout that fails LVS, or whose wiring lowers the slow_cold span
        from 22 MHz to 18 MHz, leaves the hd3, ring_fmax and ring_span rows
@@ -147,7 +148,8 @@ its row in signoff/pending.
      - Serious
      - Supply-independent bias current whose temperature slope opposes the
        ring's, with the follower of vt cancelling most of the shunt.
-     - vtof at slow_cold and fast_hot, ``make drift``
+     - vtof at slow_cold and fast_hot, ``make drift``. HD3 misses at the
+       ff, 1.62 V crossings and stands in signoff/pending.
    * - DR-17
      - A shunt at vt moves f(0) and barely the span, while the span spreads
        2.9 times between slow_cold and fast_hot against the 2.25 that the

@@ -11,7 +11,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "dunlin.limits.toml"
+LIMITS = [ROOT / "signoff" / "dunlin.limits.toml", ROOT / "signoff" / "dunlin.toml"]
 README = ROOT / "README.md"
 BEGIN = "<!-- results: written by scripts/results.py -->"
 END = "<!-- end of results -->"
@@ -24,8 +24,9 @@ class ResultsError(RuntimeError):
     pass
 
 
-def rows_of(limits):
-    return {row["name"]: row for row in tomllib.loads(limits.read_text())["spec"]}
+def rows_of(files):
+    """Locked rows and the project's own, by name."""
+    return {row["name"]: row for path in files for row in tomllib.loads(path.read_text()).get("spec", [])}
 
 
 def bound(row):
@@ -65,7 +66,7 @@ def table(values, limits, run):
     for record in records:
         name = record["row"]
         if name not in rows:
-            raise ResultsError(f"{values}: row '{name}' is not in the limits")
+            raise ResultsError(f"{values}: row '{name}' is in no configuration")
         row = rows[name]
         try:
             value = float(record["value"])

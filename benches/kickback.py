@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# kickback.py  ring frequency shift from latch kickback
+# ----------------------------------------------------------------------------
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dunlin import measure, spice, trim
+
+LEVELS      = 9           # cosine-spaced set of the V-to-f bench
+LOWEST      = 3
+PERIODS     = 14          # ring periods in each measurement window
+MIN_PERIODS = 10
+FIRST_SETTLE = 400e-9
+SETTLE       = 250e-9
+
+# Windows are sized from the search's 27 C frequencies. The slow process at
+# -40 C and 1.62 V runs about 0.7 times as fast, so 0.55 leaves margin and
+# MIN_PERIODS is still checked on the measured edges.
+SLOW_FACTOR = 0.55
+
+
+class KickbackError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Schedule
+# ----------------------------------------------------------------------------
+
+def expected_frequencies(levels, search_frequencies):
+    search_levels = measure.cosine_levels(0, trim.FULL_SCALE, trim.SEARCH_LEVELS)
+    return SLOW_FACTOR * np.interp(levels, search_levels, search_frequencies)
+
+
+def schedule(levels, expected):
+    rows = []
+    time = 0.0
+    for index, frequency in enumerate(expected):
+        settle = FIRST_SETTLE if index == 0 else SETTLE
+        window = round(PERIODS / frequency * 1e9) * 1e-9
+        rows.append((time, time + settle, time + settle + window))
+        time += settle + window
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def held_clock(deck, vdd):
+    """Replace the clock pulse by a level held high, which keeps the latches in track."""
+    lines = deck.splitlines()
+    clock = [index for index, line in enumerate(lines) if line.startswith("vclk ")]
+    if len(clock) != 1:
+        raise KickbackError("the sweep deck has no single clock source")
+    lines[clock[0]] = f"vclk clk_source 0 {vdd}"
+    return "\n".join(lines) + "\n"
+
+
+def run_case(folder, name, header, netlist, vdd, levels, rows, code, clocked):
+    deck = trim.sweep_deck(header, netlist, vdd, levels, rows, [code], raw=name, probes=True)
+    if not clocked:
+        deck = held_clock(deck, vdd)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    spice.run_ngspice(path)
+
+    names = ["v(xh.o0)", "v(xh.ob0)"] + trim.RING_PROBES
+    table = spice.read_raw(folder / f"{name}_{code}.raw", names=names)
+    time = table["time"]
+    difference = table["v(xh.o0)"] - table["v(xh.ob0)"]
+    frequencies = []
+    for level, (_, start, stop) in zip(levels, rows):
+        try:
+            frequencies.append(measure.frequency(time, difference, start, stop, MIN_PERIODS))
+        except measure.MeasureError as error:
+            raise KickbackError(f"{name}, {level:.4g} V: {error}") from None
+    current, _ = trim.level_operating_points(table, levels, rows)
+    return np.array(frequencies), current
+
+
+def run(folder, header, netlist, vdd):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # trim code, at 27 C and 1.80 V
+    code, search_frequencies = trim.search(folder / "trim", header, netlist)
+
+    # lowest levels, clock running and clock held high
+    levels = [float(level) for level in measure.cosine_levels(0, trim.FULL_SCALE, LEVELS)[:LOWEST]]
+    rows = schedule(levels, expected_frequencies(levels, search_frequencies))
+    clocked, current = run_case(folder, "clocked", header, netlist, vdd, levels, rows, code, True)
+    held, _ = run_case(folder, "held", header, netlist, vdd, levels, rows, code, False)
+
+    figures = {}
+    shifts = (clocked - held) / held
+    for index, level in enumerate(levels):
+        label = f"{level:.3f}".replace(".", "v")
+        figures[f"f_clocked_mhz_{label}"] = clocked[index] / 1e6
+        figures[f"f_unclocked_mhz_{label}"] = held[index] / 1e6
+        figures[f"shift_ppm_{label}"] = shifts[index] * 1e6
+        figures[f"shift_khz_{label}"] = (clocked[index] - held[index]) / 1e3
+        figures[f"node_charge_fc_{label}"] = current[index] / clocked[index] / 16 * 1e15
+    worst = int(np.argmax(np.abs(shifts)))
+    figures["worst_shift_ppm"] = shifts[worst] * 1e6
+    figures["worst_shift_khz"] = (clocked[worst] - held[worst]) / 1e3
+    figures["trim_code"] = code
+    return figures
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                      float(os.environ["SIGNOFF_VDD"]))
+    except (KickbackError, trim.TrimError, measure.MeasureError, spice.SpiceError) as error:
+        print(f"kickback: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"kickback: ngspice CPU time {cpu:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

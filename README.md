@@ -15,6 +15,42 @@ Counts per clock are c = 16 f_ring / f_clk in each half (0 to 8), and d[n] = c_p
 ## 1. Results
 
 <!-- results: written by scripts/results.py -->
+The figures below come from the first whole run of CI (bash .ci/run in a fresh clone, commit d1b4e69). A row that is absent was not measured in that run and stands in signoff/pending.
+
+| Row | Corner | Figure | Unit | Limit | Source | Status |
+|---|---|---|---|---|---|---|
+| conversion_typical | typical | 1.9 | count | at least 0.5 | schematic | met |
+| conversion | typical | 1.9 | count | at least 0.5 | schematic | met |
+| conversion | slow_cold | 1.775 | count | at least 0.5 | schematic | met |
+| conversion | fast_hot | 2.1 | count | at least 0.5 | schematic | met |
+| power | typical | 440.7 | uW | at most 600 | schematic | met |
+| hd3 | typical | -67.61 | dBc | at most -52 | schematic | met |
+| hd3 | slow_cold | -83.22 | dBc | at most -52 | schematic | met |
+| hd3 | fast_hot | -57.48 | dBc | at most -52 | schematic | met |
+| ring_fmax | typical | 37.18 | MHz | at most 45 | schematic | met |
+| ring_fmax | slow_cold | 33.89 | MHz | at most 45 | schematic | met |
+| ring_fmax | fast_hot | 41.73 | MHz | at most 45 | schematic | met |
+| ring_span | slow_cold | 28.21 | MHz | at least 20 | schematic | met |
+| startup | typical | 318.6 | ns | at most 1000 | schematic | met |
+| startup | slow_cold | 475.7 | ns | at most 1000 | schematic | met |
+| startup | fast_hot | 284.4 | ns | at most 1000 | schematic | met |
+| range_ratio | typical | 1.985 |  | 1.94 to 2.06 | schematic | met |
+| range_ratio | slow_cold | 1.978 |  | 1.94 to 2.06 | schematic | met |
+| range_ratio | fast_hot | 1.977 |  | 1.94 to 2.06 | schematic | met |
+| range_ratio_mismatch | typical sample 1 | 1.994 |  | 1.94 to 2.06 | schematic | met |
+| range_ratio_mismatch | typical sample 2 | 1.99 |  | 1.94 to 2.06 | schematic | met |
+| range_ratio_mismatch | typical sample 3 | 1.984 |  | 1.94 to 2.06 | schematic | met |
+| range_ratio_mismatch | typical sample 4 | 1.976 |  | 1.94 to 2.06 | schematic | met |
+| range_ratio_mismatch | typical sample 5 | 1.981 |  | 1.94 to 2.06 | schematic | met |
+| range_ratio_mismatch | typical sample 6 | 1.984 |  | 1.94 to 2.06 | schematic | met |
+| range_ratio_mismatch | typical sample 7 | 1.985 |  | 1.94 to 2.06 | schematic | met |
+| range_ratio_mismatch | typical sample 8 | 1.985 |  | 1.94 to 2.06 | schematic | met |
+| range_ratio_mismatch | typical sample 9 | 1.988 |  | 1.94 to 2.06 | schematic | met |
+| range_ratio_mismatch | typical sample 10 | 1.982 |  | 1.94 to 2.06 | schematic | met |
+| latch_resolve | slow_cold | 1.74 | ns | at most 3 | schematic | met |
+| latch_kickback | typical | 0.0233 | fC | at most 0.4 | schematic | met |
+| latch_kickback | slow_cold | 0.004397 | fC | at most 0.4 | schematic | met |
+| latch_kickback | fast_hot | 0.1067 | fC | at most 0.4 | schematic | met |
 <!-- end of results -->
 
 ## 2. Use
@@ -34,8 +70,15 @@ make check
 ```
 
 `make drift` sweeps the tuning network and ring over every trim code, temperature and supply at each process corner, and writes doc/drift.rst.
+`make kickback` compares the slow_cold ring with its FDC latches clocked and held, and writes doc/kickback.rst. `make startup-mismatch` runs the start-up bench on fixed mismatch samples at typical and slow_cold; its record is doc/startup_mismatch.rst. doc/runtimes.rst gives the CPU time of every bench in CI against its budget.
 
-## 3. Files
+## 3. Tuning and trim
+
+Every resistor of the tuning network is a res_high_po unit u of 1 um by 190 um (about 62 kohm at typical), and a = 2u. Rx joins vin to vt through its midpoint tx, and Ry joins vin to vt through its midpoint m, which an NMOS grounds in range H. The trim shunts hang from tx and from m alike (S1 = 2u on trim1, S0 = 4u on trim0), each switched at its grounded end, so the code scales the input weight, and with it the span, by 1, 0.889, 0.8 and 0.727 for codes 0 to 3. A shunt r at a tap lowers the weight to 1/(2u + u^2/r) and the leg's own conductance at vt by the same amount. Rz, which loads vt in range L, is therefore 2u plus the dual segments u/2 and u/4, each shorted while its bit is 0, so that both ranges keep one conductance at vt and range L exactly twice the input weight at every code. Every range and trim switch sits at a grounded end or below 0.4 V.
+
+The bias cell feeds vt with a supply-independent current, and a follower of vt mirrored back into vt cancels most of the network's conductance, so the ring is tuned in current mode. The trim code is chosen once per process at 27 C and 1.80 V by every bench that needs it, from five cosine-spaced levels on the reduced deck, inside a window of span at least 27.5 MHz and f(1.8 V) at most 40.5 MHz that doc/drift.rst derives from the measured drift.
+
+## 4. Files
 
 The project is laid out as follows.
 
