@@ -73,16 +73,9 @@ def run_case(folder, name, header, netlist, vdd, levels, rows, code, clocked):
 
     names = ["v(xh.o0)", "v(xh.ob0)"] + trim.RING_PROBES
     table = spice.read_raw(folder / f"{name}_{code}.raw", names=names)
-    time = table["time"]
-    difference = table["v(xh.o0)"] - table["v(xh.ob0)"]
-    frequencies = []
-    for level, (_, start, stop) in zip(levels, rows):
-        try:
-            frequencies.append(measure.frequency(time, difference, start, stop, MIN_PERIODS))
-        except measure.MeasureError as error:
-            raise KickbackError(f"{name}, {level:.4g} V: {error}") from None
+    frequencies = trim.level_frequencies(table, levels, rows, MIN_PERIODS)
     current, _ = trim.level_operating_points(table, levels, rows)
-    return np.array(frequencies), current
+    return frequencies, current
 
 
 def run(folder, header, netlist, vdd):

@@ -140,14 +140,14 @@ def sweep_deck(header, netlist, vdd, levels, rows, codes, temp=None, raw="sweep"
     return "\n".join(lines) + "\n"
 
 
-def level_frequencies(table, levels, rows):
+def level_frequencies(table, levels, rows, min_periods=MIN_PERIODS):
     """Ring frequency at each level, from o0 - ob0 over whole periods."""
     time = table["time"]
     difference = table["v(xh.o0)"] - table["v(xh.ob0)"]
     frequencies = []
     for level, (_, start, stop) in zip(levels, rows):
         try:
-            frequencies.append(measure.frequency(time, difference, start, stop, MIN_PERIODS))
+            frequencies.append(measure.frequency(time, difference, start, stop, min_periods))
         except measure.MeasureError as error:
             raise TrimError(f"no ring frequency at {level:.4g} V: {error}") from None
     return np.array(frequencies)
