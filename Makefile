@@ -6,10 +6,20 @@ PYTHON  ?= python3
 CONFIG  := signoff/dunlin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff conv drift kickback startup-mismatch
+.PHONY: check test layout signoff conv drift kickback startup-mismatch
 
 # what CI runs
 check: test signoff
+
+# drawn cells, GDS under build/ and never committed
+LAYOUT_PYTHON ?= python3
+DRAWN         := dunlin_tune dunlin_ring
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/sky130.py
+	@mkdir -p build/gds
+	PYTHONPATH=. $(LAYOUT_PYTHON) layout/$*.py $@
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests

@@ -25,17 +25,12 @@ SETTLE       = 250e-9
 SLOW_FACTOR = 0.55
 
 
-class KickbackError(RuntimeError):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Schedule
 # ----------------------------------------------------------------------------
 
 def expected_frequencies(levels, search_frequencies):
-    search_levels = measure.cosine_levels(0, trim.FULL_SCALE, trim.SEARCH_LEVELS)
-    return SLOW_FACTOR * np.interp(levels, search_levels, search_frequencies)
+    return SLOW_FACTOR * np.interp(levels, [0, trim.FULL_SCALE], search_frequencies)
 
 
 def schedule(levels, expected):
@@ -53,26 +48,14 @@ def schedule(levels, expected):
 # Runs
 # ----------------------------------------------------------------------------
 
-def held_clock(deck, vdd):
-    """Replace the clock pulse by a level held high, which keeps the latches in track."""
-    lines = deck.splitlines()
-    clock = [index for index, line in enumerate(lines) if line.startswith("vclk ")]
-    if len(clock) != 1:
-        raise KickbackError("the sweep deck has no single clock source")
-    lines[clock[0]] = f"vclk clk_source 0 {vdd}"
-    return "\n".join(lines) + "\n"
-
-
 def run_case(folder, name, header, netlist, vdd, levels, rows, code, clocked):
-    deck = trim.sweep_deck(header, netlist, vdd, levels, rows, [code], raw=name, probes=True)
-    if not clocked:
-        deck = held_clock(deck, vdd)
+    deck = trim.sweep_deck(header, netlist, vdd, levels, rows, [code], raw=name, probes=True,
+                           clocked=clocked)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     spice.run_ngspice(path)
 
-    names = ["v(xh.o0)", "v(xh.ob0)"] + trim.RING_PROBES
-    table = spice.read_raw(folder / f"{name}_{code}.raw", names=names)
+    table = spice.read_raw(folder / f"{name}_{code}.raw", names=trim.saved_vectors(True, ()))
     frequencies = trim.level_frequencies(table, levels, rows, MIN_PERIODS)
     current, _ = trim.level_operating_points(table, levels, rows)
     return frequencies, current
@@ -112,7 +95,7 @@ def main():
     try:
         figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                       float(os.environ["SIGNOFF_VDD"]))
-    except (KickbackError, trim.TrimError, measure.MeasureError, spice.SpiceError) as error:
+    except (trim.TrimError, measure.MeasureError, spice.SpiceError) as error:
         print(f"kickback: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

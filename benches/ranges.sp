@@ -20,8 +20,8 @@ vin     in_source    0  pwl(0n 0 1950n 0 1951n 1.8 2180n 1.8 2181n 0.9 2410n 0.9
 +                           14711n 0)
 rin     in_source    in 200
 
-* clock
-vclk    clk_source   0  pulse(0 {vdd} 2n 150p 150p 4.85n 10n)
+* clock held high, latches tracking, as they load the ring between edges
+vclk    clk_source   0  {vdd}
 rclk    clk_source   clk 50
 
 * static pins

@@ -17,8 +17,6 @@ from dunlin import measure, spice, trim
 # Cases
 # ----------------------------------------------------------------------------
 
-PERIOD      = 10e-9
-CLOCK_EDGE  = 150e-12
 CLOCK_OHM   = 50
 INPUT_OHM   = 200
 STATIC_OHM  = 1e3
@@ -50,7 +48,6 @@ class StartupError(RuntimeError):
 def case_deck(header, netlist, vdd, code, start, vin, stop, raw):
     up = RAMP if start == "rest" else 0.0
     supply = f"pwl(0 0 {RAMP:.6g} {vdd})" if start == "rest" else f"{vdd}"
-    high = PERIOD / 2 - CLOCK_EDGE
     trim1, trim0 = (code >> 1) & 1, code & 1
     lines = [
         f"startup of one half, {start}, {vin} V",
@@ -65,9 +62,9 @@ def case_deck(header, netlist, vdd, code, start, vin, stop, raw):
         f"vin in_source 0 {vin}",
         f"rin in_source in {INPUT_OHM}",
         "",
-        "* clock, from the moment the supply is up",
-        f"vclk clk_source 0 pulse(0 {vdd} {up + 2e-9:.6g} {CLOCK_EDGE:.6g} "
-        f"{CLOCK_EDGE:.6g} {high:.6g} {PERIOD:.6g})",
+        "* Clock held high with the supply, latches tracking, so no clock",
+        "* kickback disturbs the ring and a start rests on the ring and its leak.",
+        f"vclk clk_source 0 {supply}",
         f"rclk clk_source clk {CLOCK_OHM}",
         "",
         "* static pins, range H, searched code",

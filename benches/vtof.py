@@ -16,6 +16,8 @@ FULL_SCALE = 1.8
 LEVELS     = 9
 OVERRANGE  = [1.9, 1.98]
 FLOOR      = 3.0e6        # lowest f(0) that a window must serve, at slow_cold
+STAGES     = [(f"v(xh.o{k})", f"v(xh.ob{k})") for k in range(8)]
+LEAK       = "i(v.xh.vleak)"
 
 
 class VtofError(RuntimeError):
@@ -31,10 +33,13 @@ def run(folder, header, netlist, vdd):
     # levels at the corner's own supply and temperature
     inside = list(measure.cosine_levels(0, FULL_SCALE, LEVELS))
     levels = inside + OVERRANGE
-    points = {}
+    points, tables = {}, {}
+    extra = [node for stage in STAGES for node in stage] + [LEAK]
     frequencies = trim.sweep(folder / "vtof", header, netlist, vdd, levels,
-                             codes=[code], name="vtof", floor=FLOOR, points=points)[code]
+                             codes=[code], name="vtof", floor=FLOOR, points=points,
+                             extra=extra, tables=tables)[code]
     current, vt = points[code]
+    table, rows = tables[code]
     curve = frequencies[:LEVELS]
     top = frequencies[LEVELS - 1:]
     if np.any(np.diff(top) <= 0):
@@ -50,6 +55,18 @@ def run(folder, header, netlist, vdd):
     if not 0 < k < 10:
         raise VtofError(f"ring current per MHz of {k:.3g} uA is not plausible")
 
+    # stage duty cycles and start leak at both ends of the range
+    spreads, leaks = [], []
+    difference = table["v(xh.o0)"] - table["v(xh.ob0)"]
+    for index in (0, LEVELS - 1):
+        edges = measure.crossings(table["time"], difference)
+        edges = edges[(edges >= rows[index][1]) & (edges <= rows[index][2])]
+        duties = [measure.duty_cycle(table["time"], table[o] - table[ob], edges[0], edges[-1])
+                  for o, ob in STAGES]
+        spreads.append((max(duties) - min(duties)) * 100)
+        leak = trim.window_mean(table["time"], table[LEAK], edges[0], edges[-1])
+        leaks.append(leak / current[index] * 100)
+
     figures = {
         "hd3_dbc":         measure.harmonic_dbc(inside, curve, 0, FULL_SCALE, 3),
         "fmax_mhz":        np.max(curve) / 1e6,
@@ -57,6 +74,8 @@ def run(folder, header, netlist, vdd):
         "f0_mhz":          curve[0] / 1e6,
         "f_overrange_mhz": frequencies[-1] / 1e6,
         "k_ua_per_mhz":    k,
+        "duty_spread_pct": max(spreads),
+        "leak_pct":        max(leaks),
         "trim_code":       code,
     }
     for index, level in enumerate(levels):

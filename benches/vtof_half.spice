@@ -14,6 +14,10 @@ x_bias  vt vdd vss dunlin_bias
 vring   vt vt_ring 0
 x_ring  vt_ring vss o0 o1 o2 o3 o4 o5 o6 o7 ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 dunlin_ring
 
+* start leak, its current read by a 0 V ammeter
+vleak   o0 o0_leak 0
+x_start o0_leak vt vss dunlin_start
+
 * clock branch of one half
 x_clk   clk vss vss vdd vdd clk_latch sky130_fd_sc_hd__clkbuf_4
 cw_clk  clk_latch vss 30f   $ branch along eight latches
@@ -37,5 +41,23 @@ c_held4 held4 vss 2f
 c_held5 held5 vss 2f
 c_held6 held6 vss 2f
 c_held7 held7 vss 2f
+
+* estimated runs from the ring to the latch inputs
+cw_o0   o0  vss 2.4f
+cw_ob0  ob0 vss 2.4f
+cw_o1   o1  vss 2.4f
+cw_ob1  ob1 vss 2.4f
+cw_o2   o2  vss 2.4f
+cw_ob2  ob2 vss 2.4f
+cw_o3   o3  vss 2.4f
+cw_ob3  ob3 vss 2.4f
+cw_o4   o4  vss 2.4f
+cw_ob4  ob4 vss 2.4f
+cw_o5   o5  vss 2.4f
+cw_ob5  ob5 vss 2.4f
+cw_o6   o6  vss 2.4f
+cw_ob6  ob6 vss 2.4f
+cw_o7   o7  vss 2.4f
+cw_ob7  ob7 vss 2.4f
 
 .ends vtof_half

@@ -94,35 +94,4 @@ xcpb7  ob7 o7  vt  vt  sky130_fd_pr__pfet_01v8     w=0.66 l=0.5 ad=0.1914 as=0.1
 * input there, the ring latches without it and stops with it five times
 * stronger.
 
-* start leak
-* At slow_cold vt stays under the sum of the two thresholds, so a ring held at
-* its o_k = ob_k midpoint barely conducts and grows out of it over several
-* microseconds. The leak of 0.08 uA to 0.18 uA from o0 to vss pulls o0 off
-* the midpoint and breaks the o = ob symmetry. Running, it draws about half
-* of that on average, under 5% of the ring current at 0 V input.
-xkl0   o0  vt  kl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ six in series, 48 um long
-xkl1   kl1 vt  kl2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkl2   kl2 vt  kl3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkl3   kl3 vt  kl4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkl4   kl4 vt  kl5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkl5   kl5 vt  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* estimated wire loads, each node with its FDC latch input run
-cw_o0   o0  vss 2.4f
-cw_ob0  ob0 vss 2.4f
-cw_o1   o1  vss 2.4f
-cw_ob1  ob1 vss 2.4f
-cw_o2   o2  vss 2.4f
-cw_ob2  ob2 vss 2.4f
-cw_o3   o3  vss 2.4f
-cw_ob3  ob3 vss 2.4f
-cw_o4   o4  vss 2.4f
-cw_ob4  ob4 vss 2.4f
-cw_o5   o5  vss 2.4f
-cw_ob5  ob5 vss 2.4f
-cw_o6   o6  vss 2.4f
-cw_ob6  ob6 vss 2.4f
-cw_o7   o7  vss 2.4f
-cw_ob7  ob7 vss 2.4f
-
 .ends dunlin_ring

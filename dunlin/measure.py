@@ -52,6 +52,38 @@ def frequency(time, value, start, stop=None, min_periods=3):
     return periods / (edges[-1] - edges[0])
 
 
+def duty_cycle(time, value, start, stop):
+    """Fraction of [start, stop] during which value is positive.
+
+    The high time is summed between interpolated crossings, so a window of
+    whole periods gives the duty cycle exactly for a sampled waveform.
+    """
+    if not stop > start:
+        raise MeasureError(f"empty window {start:.4g} s to {stop:.4g} s")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError("window outside the waveform")
+    events = [(edge, True) for edge in crossings(time, value, edge="rise")] + \
+             [(edge, False) for edge in crossings(time, value, edge="fall")]
+    events = sorted(event for event in events if start < event[0] < stop)
+
+    # The level before the first crossing is read from its direction, since a
+    # window of whole periods starts on a crossing, where the sample is zero.
+    if events:
+        high = not events[0][1]
+    else:
+        high = np.interp((start + stop) / 2, time, value) >= 0
+    last, total = start, 0.0
+    for edge, rising in events:
+        if high:
+            total += edge - last
+        high, last = rising, edge
+    if high:
+        total += stop - last
+    return total / (stop - start)
+
+
 # ----------------------------------------------------------------------------
 # FDC marks
 # ----------------------------------------------------------------------------

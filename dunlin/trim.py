@@ -42,7 +42,6 @@ F_SLOPE        = 11.0e6
 
 SEARCH_TEMP   = 27
 SEARCH_VDD    = 1.80
-SEARCH_LEVELS = 5
 FULL_SCALE    = 1.8
 CODES         = (0, 1, 2, 3)
 
@@ -85,13 +84,41 @@ def input_pwl(levels, rows):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
+RING_NODES  = ["v(xh.o0)", "v(xh.ob0)"]
 RING_PROBES = ["v(xh.vt)", "i(v.xh.vring)"]
 
 
-def sweep_deck(header, netlist, vdd, levels, rows, codes, temp=None, raw="sweep", probes=False):
-    """One deck that runs one transient per trim code over the levels."""
-    stop = rows[-1][2]
+def saved_vectors(probes, extra):
+    """Raw-file names of what a sweep saves, the ring's first stage first."""
+    names = RING_NODES + (RING_PROBES if probes else [])
+    return names + [name for name in extra if name not in names]
+
+
+def save_name(vector):
+    """ngspice save syntax of a raw-file name, i(vsource) as vsource#branch."""
+    if vector.startswith("i(") and vector.endswith(")"):
+        return vector[2:-1] + "#branch"
+    return vector
+
+
+def clock_source(vdd, clocked):
+    if not clocked:
+        return f"vclk clk_source 0 {vdd}"
     high = PERIOD / 2 - CLOCK_EDGE
+    return (f"vclk clk_source 0 pulse(0 {vdd} {CLOCK_DELAY:.6g} {CLOCK_EDGE:.6g} "
+            f"{CLOCK_EDGE:.6g} {high:.6g} {PERIOD:.6g})")
+
+
+def sweep_deck(header, netlist, vdd, levels, rows, codes, temp=None, raw="sweep", probes=False,
+               clocked=True, trim_pwl=None, extra=()):
+    """One deck that runs one transient per trim code over the levels.
+
+    With clocked false the clock is held high, so the latches track and load
+    the ring exactly as they do between clock edges. A trim_pwl pair of
+    waveforms (trim1, trim0) steps the code inside one transient in place of
+    one transient per code.
+    """
+    stop = rows[-1][2]
     lines = [
         "reduced V-to-f deck, levels per trim code",
         f'.include "{header}"',
@@ -106,16 +133,15 @@ def sweep_deck(header, netlist, vdd, levels, rows, codes, temp=None, raw="sweep"
         f"rin in_source in {INPUT_OHM}",
         "",
         "* clock",
-        f"vclk clk_source 0 pulse(0 {vdd} {CLOCK_DELAY:.6g} {CLOCK_EDGE:.6g} "
-        f"{CLOCK_EDGE:.6g} {high:.6g} {PERIOD:.6g})",
+        clock_source(vdd, clocked),
         f"rclk clk_source clk {CLOCK_OHM}",
         "",
         "* static pins, range H",
         "vrange range_source 0 0",
         f"rrange range_source range_l {STATIC_OHM}",
-        "vtrim1 trim1_source 0 0",
+        f"vtrim1 trim1_source 0 {trim_pwl[0] if trim_pwl else 0}",
         f"rtrim1 trim1_source trim1 {STATIC_OHM}",
-        "vtrim0 trim0_source 0 0",
+        f"vtrim0 trim0_source 0 {trim_pwl[1] if trim_pwl else 0}",
         f"rtrim0 trim0_source trim0 {STATIC_OHM}",
         "",
         "xh in clk range_l trim1 trim0 vdd 0 vtof_half",
@@ -128,14 +154,17 @@ def sweep_deck(header, netlist, vdd, levels, rows, codes, temp=None, raw="sweep"
     lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
     if temp is not None:
         lines.append(f"option temp={temp}")
-    lines.append("save v(xh.o0) v(xh.ob0)" + (" v(xh.vt) v.xh.vring#branch" if probes else ""))
-    for code in codes:
-        lines += [
-            f"alter vtrim1 dc={((code >> 1) & 1) * vdd}",
-            f"alter vtrim0 dc={(code & 1) * vdd}",
-            f"tran {STEP:.6g} {stop:.6g}",
-            f"write {raw}_{code}.raw",
-        ]
+    lines.append("save " + " ".join(save_name(vector) for vector in saved_vectors(probes, extra)))
+    if trim_pwl:
+        lines += [f"tran {STEP:.6g} {stop:.6g}", f"write {raw}.raw"]
+    else:
+        for code in codes:
+            lines += [
+                f"alter vtrim1 dc={((code >> 1) & 1) * vdd}",
+                f"alter vtrim0 dc={(code & 1) * vdd}",
+                f"tran {STEP:.6g} {stop:.6g}",
+                f"write {raw}_{code}.raw",
+            ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -177,12 +206,14 @@ def level_operating_points(table, levels, rows):
 
 
 def sweep(workdir, header, netlist, vdd, levels, codes=CODES, temp=None, name="sweep",
-          floor=F_FLOOR, points=None):
+          floor=F_FLOOR, points=None, clocked=True, extra=(), tables=None):
     """Frequencies at each level for each code, as {code: array}.
 
     floor is the lowest ring frequency expected at 0 V, which sizes the
     measurement windows. A dict given as points receives, for each code, the
-    ring's supply current and vt at each level.
+    ring's supply current and vt at each level. The vectors named in extra
+    are saved too, and a dict given as tables receives each code's waveforms
+    with the level schedule.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -190,15 +221,17 @@ def sweep(workdir, header, netlist, vdd, levels, codes=CODES, temp=None, name="s
     rows = schedule(levels, floor)
     deck = workdir / f"{name}.sp"
     probes = points is not None
-    deck.write_text(sweep_deck(header, netlist, vdd, levels, rows, codes, temp, name, probes))
+    deck.write_text(sweep_deck(header, netlist, vdd, levels, rows, codes, temp, name, probes,
+                               clocked, extra=extra))
     spice.run_ngspice(deck)
     results = {}
     for code in codes:
-        names = ["v(xh.o0)", "v(xh.ob0)"] + (RING_PROBES if probes else [])
-        table = spice.read_raw(workdir / f"{name}_{code}.raw", names=names)
+        table = spice.read_raw(workdir / f"{name}_{code}.raw", names=saved_vectors(probes, extra))
         results[code] = level_frequencies(table, levels, rows)
         if probes:
             points[code] = level_operating_points(table, levels, rows)
+        if tables is not None:
+            tables[code] = (table, rows)
     return results
 
 
@@ -206,39 +239,79 @@ def sweep(workdir, header, netlist, vdd, levels, codes=CODES, temp=None, name="s
 # Code choice
 # ----------------------------------------------------------------------------
 
-def choose(levels, frequencies, fmax=FMAX_27, span=SPAN_27):
-    """Code with the lowest HD3 among those inside the window.
+def choose(tops, bottom, fmax=FMAX_27, span=SPAN_27):
+    """Lowest code inside the window, and its f(0) and f(1.8 V).
 
-    frequencies maps each code to its frequencies at the cosine-spaced
-    levels. Raises when no code lies in the window.
+    tops maps each code to its f(1.8 V). bottom(code) gives f(0) and is
+    called only for codes under fmax, in ascending order, so the search runs
+    the long 0 V window for as few codes as it can. The lowest code has the
+    widest span and the least trim conductance at vt, which bends the curve
+    least. Raises when no code lies in the window.
     """
-    scores = {}
-    for code in sorted(frequencies):
-        values = np.asarray(frequencies[code], dtype=float)
-        if np.any(np.diff(values) <= 0):
+    seen = {}
+    for code in sorted(tops):
+        top = tops[code]
+        if top > fmax:
             continue
-        top = values[-1]
-        if top > fmax or top - values[0] < span:
+        seen[code] = bottom(code)
+        if top <= seen[code]:
             continue
-        scores[code] = measure.harmonic_dbc(levels, values, 0, FULL_SCALE, 3)
-    if not scores:
-        summary = ", ".join(
-            f"code {code}: f(1.8 V) {frequencies[code][-1] / 1e6:.2f} MHz, "
-            f"span {(frequencies[code][-1] - frequencies[code][0]) / 1e6:.2f} MHz"
-            for code in sorted(frequencies))
-        raise TrimError(
-            f"no trim code inside the window (f(1.8 V) at most {fmax / 1e6:.1f} MHz, "
-            f"span at least {span / 1e6:.1f} MHz): {summary}")
-    return min(scores, key=scores.get)
+        if top - seen[code] >= span:
+            return code, (seen[code], top)
+    summary = ", ".join(
+        f"code {code}: f(1.8 V) {tops[code] / 1e6:.2f} MHz" +
+        (f", span {(tops[code] - seen[code]) / 1e6:.2f} MHz" if code in seen else "")
+        for code in sorted(tops))
+    raise TrimError(
+        f"no trim code inside the window (f(1.8 V) at most {fmax / 1e6:.1f} MHz, "
+        f"span at least {span / 1e6:.1f} MHz): {summary}")
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def code_steps(codes, vdd, rows):
+    """Trim pin waveforms that step through the codes at the rows' starts."""
+    waves = []
+    for bit in (1, 0):
+        points = [(0.0, ((codes[0] >> bit) & 1) * vdd)]
+        for (start, _, _), code in zip(rows[1:], codes[1:]):
+            points.append((start, points[-1][1]))
+            points.append((start + INPUT_EDGE, ((code >> bit) & 1) * vdd))
+        waves.append("pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
+    return waves
 
 
 def search(workdir, header, netlist):
     """Trim code of this process corner, chosen at 27 C and 1.80 V.
 
-    Returns the code and its frequencies at the cosine-spaced levels.
+    f(1.8 V) of every code comes from one transient that steps the code, and
+    f(0) from one transient per code tried. The clock is held high, which
+    moved the ring frequency by under 0.01% against a running clock.
+    Returns the code and its frequencies at 0 V and 1.8 V.
     """
-    levels = measure.cosine_levels(0, FULL_SCALE, SEARCH_LEVELS)
-    frequencies = sweep(workdir, header, netlist, SEARCH_VDD, levels,
-                        temp=SEARCH_TEMP, name="search")
-    code = choose(levels, frequencies)
-    return code, frequencies[code]
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    # f(1.8 V), every code in one run
+    codes = list(CODES)
+    tops = [FULL_SCALE] * len(codes)
+    rows = schedule(tops)
+    deck = workdir / "search_top.sp"
+    deck.write_text(sweep_deck(header, netlist, SEARCH_VDD, tops, rows, codes, SEARCH_TEMP,
+                               "search_top", clocked=False,
+                               trim_pwl=code_steps(codes, SEARCH_VDD, rows)))
+    spice.run_ngspice(deck)
+    table = spice.read_raw(workdir / "search_top.raw", names=RING_NODES)
+    try:
+        measured = level_frequencies(table, tops, rows)
+    except TrimError as error:
+        raise TrimError(f"search at 1.8 V: {error}") from None
+    tops = dict(zip(codes, measured))
+
+    # f(0), one run a code
+    def bottom(code):
+        return sweep(workdir, header, netlist, SEARCH_VDD, [0.0], codes=[code],
+                     temp=SEARCH_TEMP, name=f"search_bottom{code}", clocked=False)[code][0]
+
+    return choose(tops, bottom)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from dunlin.measure import (MeasureError, cosine_levels, counts, crossings,
+from dunlin.measure import (MeasureError, cosine_levels, counts, crossings, duty_cycle,
                             frequency, harmonic_dbc, harmonics, sample_marks)
 
 
@@ -60,6 +60,51 @@ def test_frequency_fails_on_a_stopped_ring():
     time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(MeasureError):
         frequency(time, np.full_like(time, 0.4), start=0)
+
+
+# ----------------------------------------------------------------------------
+# Duty cycle
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("duty", [0.5, 0.3, 0.7])
+def test_duty_cycle_of_known_wave(duty):
+    # a sine shifted so that it is positive for the given share of a period
+    time = np.linspace(0, 1e-6, 200001)
+    offset = np.sin(np.pi * (duty - 0.5))
+    wave = np.sin(2 * np.pi * 5e6 * time + 0.4) + offset
+    assert duty_cycle(time, wave, 0.1e-6, 0.9e-6) == pytest.approx(duty, abs=1e-4)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_duty_cycle_over_whole_periods_from_a_crossing(sign):
+    # the window starts and ends on rising crossings, as the V-to-f bench takes it
+    time = np.linspace(0, 1e-6, 100001)
+    wave = sign * (np.sin(2 * np.pi * 5e6 * time) + np.sin(np.pi * 0.1))
+    edges = crossings(time, wave, edge="rise")
+    expected = 0.6 if sign > 0 else 0.4
+    assert duty_cycle(time, wave, edges[0], edges[-1]) == pytest.approx(expected, abs=1e-4)
+
+
+def test_duty_cycle_of_inverted_wave_is_the_complement():
+    time, wave = ring_wave(7e6, 1e-6)
+    start, stop = 0.05e-6, 0.05e-6 + 5 / 7e6
+    assert duty_cycle(time, wave, start, stop) + duty_cycle(time, -wave, start, stop) == \
+        pytest.approx(1, abs=1e-6)
+
+
+def test_duty_cycle_outside_the_waveform_fails():
+    time, wave = ring_wave(7e6, 1e-6)
+    with pytest.raises(MeasureError):
+        duty_cycle(time, wave, 0.5e-6, 1.5e-6)
+    with pytest.raises(MeasureError):
+        duty_cycle(time, wave, 0.5e-6, 0.5e-6)
+
+
+def test_duty_cycle_rejects_nan():
+    time, wave = ring_wave(7e6, 1e-6)
+    wave[100] = np.nan
+    with pytest.raises(MeasureError):
+        duty_cycle(time, wave, 0.1e-6, 0.9e-6)
 
 
 def test_crossings_reject_nan():

@@ -1,61 +1,87 @@
 # ----------------------------------------------------------------------------
-# test_trim.py  trim code choice from per-code V-to-f curves
+# test_trim.py  trim code choice from f(0) and f(1.8 V) of each code
 # ----------------------------------------------------------------------------
 
-import numpy as np
 import pytest
 
-from dunlin.measure import cosine_levels, harmonic_dbc
-from dunlin.trim import TrimError, choose
+from dunlin.trim import TrimError, choose, code_steps, schedule
 
-LEVELS = cosine_levels(0, 1.8, 5)
-FMAX   = 40e6
-SPAN   = 22e6
+FMAX = 40e6
+SPAN = 22e6
 
 
-def curve(f0, span, cubic):
-    """V-to-f curve with a known third-order bow, in Hz."""
-    x = LEVELS / 0.9 - 1
-    return f0 + span * (x + 1) / 2 + cubic * (x ** 3 - x)
+class Bottoms:
+    """f(0) of each code, recording which codes were asked for."""
+
+    def __init__(self, values):
+        self.values = values
+        self.asked = []
+
+    def __call__(self, code):
+        self.asked.append(code)
+        return self.values[code]
 
 
 # ----------------------------------------------------------------------------
-# Window and HD3
+# Window
 # ----------------------------------------------------------------------------
 
-def test_lowest_hd3_inside_the_window_wins():
-    curves = {
-        0: curve(6e6, 33e6, 2e3),      # f(1.8 V) 39 MHz, quiet
-        1: curve(6e6, 30e6, 40e3),     # inside, louder
-        2: curve(6e6, 38e6, 0),        # f(1.8 V) 44 MHz, outside
-        3: curve(6e6, 18e6, 0),        # span too small
-    }
-    assert choose(LEVELS, curves, fmax=FMAX, span=SPAN) == 0
+def test_lowest_code_inside_the_window_wins():
+    tops = {0: 44e6, 1: 39e6, 2: 35e6, 3: 31e6}
+    bottoms = Bottoms({0: 9e6, 1: 8e6, 2: 7e6, 3: 6e6})
+    assert choose(tops, bottoms, fmax=FMAX, span=SPAN) == (1, (8e6, 39e6))
+    assert bottoms.asked == [1]
 
 
-@pytest.mark.parametrize("quiet, loud", [(1, 2), (2, 1)])
-def test_choice_follows_the_curves_not_the_code_order(quiet, loud):
-    curves = {0: curve(6e6, 45e6, 0), 3: curve(6e6, 10e6, 0),
-              quiet: curve(6e6, 30e6, 1e3), loud: curve(6e6, 30e6, 30e3)}
-    assert harmonic_dbc(LEVELS, curves[quiet], 0, 1.8, 3) < harmonic_dbc(LEVELS, curves[loud], 0, 1.8, 3)
-    assert choose(LEVELS, curves, fmax=FMAX, span=SPAN) == quiet
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_choice_follows_the_codes_not_the_dict_order(order):
+    values = {0: 44e6, 1: 39e6, 2: 35e6, 3: 31e6}
+    tops = {code: values[code] for code in order}
+    bottoms = Bottoms({0: 9e6, 1: 8e6, 2: 7e6, 3: 6e6})
+    assert choose(tops, bottoms, fmax=FMAX, span=SPAN)[0] == 1
 
 
-def test_fmax_edge_is_inclusive_and_tight():
-    inside = curve(8e6, 25e6, 1e3)
-    assert choose(LEVELS, {2: inside}, fmax=inside[-1], span=SPAN) == 2
+def test_narrow_span_passes_to_the_next_code():
+    tops = {0: 39e6, 1: 37e6, 2: 33e6}
+    bottoms = Bottoms({0: 18e6, 1: 10e6, 2: 9e6})
+    assert choose(tops, bottoms, fmax=FMAX, span=SPAN)[0] == 1
+    assert bottoms.asked == [0, 1]
+
+
+def test_edges_are_inclusive_and_tight():
+    bottoms = Bottoms({2: 8e6})
+    assert choose({2: 30e6}, bottoms, fmax=30e6, span=22e6)[0] == 2
     with pytest.raises(TrimError):
-        choose(LEVELS, {2: inside}, fmax=inside[-1] * 0.999, span=SPAN)
+        choose({2: 30e6}, bottoms, fmax=30e6 * 0.999, span=SPAN)
+    with pytest.raises(TrimError):
+        choose({2: 30e6}, bottoms, fmax=FMAX, span=22e6 * 1.001)
 
 
 def test_falling_curve_is_never_chosen():
-    rising = curve(6e6, 30e6, 20e3)
-    folded = rising.copy()
-    folded[-1], folded[-2] = folded[-2], folded[-1]
-    assert choose(LEVELS, {0: folded, 1: rising}, fmax=FMAX, span=SPAN) == 1
+    tops = {0: 20e6, 1: 38e6}
+    bottoms = Bottoms({0: 45e6, 1: 8e6})
+    assert choose(tops, bottoms, fmax=FMAX, span=10e6)[0] == 1
 
 
 def test_no_code_in_the_window_fails():
-    curves = {code: curve(6e6, 10e6 + code * 1e6, 0) for code in range(4)}
+    tops = {code: 20e6 + code * 1e6 for code in range(4)}
+    bottoms = Bottoms({code: 6e6 for code in range(4)})
     with pytest.raises(TrimError, match="no trim code"):
-        choose(LEVELS, curves, fmax=FMAX, span=SPAN)
+        choose(tops, bottoms, fmax=FMAX, span=SPAN)
+
+
+# ----------------------------------------------------------------------------
+# Code steps
+# ----------------------------------------------------------------------------
+
+def test_code_steps_set_both_bits_of_each_code():
+    codes = [0, 1, 2, 3]
+    rows = schedule([1.8] * 4)
+    trim1, trim0 = code_steps(codes, 1.8, rows)
+    for wave, bit in ((trim1, 1), (trim0, 0)):
+        numbers = [float(value) for value in wave[4:-1].split()]
+        times, values = numbers[0::2], numbers[1::2]
+        for (start, measure_start, stop), code in zip(rows, codes):
+            middle = (measure_start + stop) / 2
+            index = max(i for i, time in enumerate(times) if time <= middle)
+            assert values[index] == ((code >> bit) & 1) * 1.8
