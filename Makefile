@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/dunlin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout signoff conv drift kickback startup-mismatch
+.PHONY: check test layout signoff conv drift crossings kickback startup-mismatch
 
 # what CI runs
 check: test signoff
@@ -40,6 +40,10 @@ conv:
 # tune and ring over every code, temperature and supply, into doc/drift.rst
 drift:
 	PYTHONPATH=. $(PYTHON) scripts/drift.py
+
+# vtof, ranges and startup at the crossings, into doc/crossings.rst
+crossings:
+	PYTHONPATH=. $(PYTHON) scripts/crossings.py
 
 # clock kickback against the slow_cold ring, into doc/kickback.rst
 kickback:

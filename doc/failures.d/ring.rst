@@ -90,3 +90,18 @@ by a current source, made while the blocks were designed.
        less at fast_hot.
      - vtof in scratch runs at the three corners.
 
+
+Start leak over its bound at slow_cold
+--------------------------------------
+
+:Symptom: Once the leak was metered in a cell of its own, it drew 5.52% of the
+   ring current at 0 V at slow_cold, against the 5% bound that keeps stage 0
+   close to the other seven.
+:Cause: At slow_cold the ring current at 0 V is lowest (2.05 uA) while vt,
+   which gates the leak, is highest (1.10 V).
+:Fix: Eight long devices in series in place of six. The leak fell to 3.4% at
+   slow_cold, and the slow_cold start from rest stays near 0.42 us.
+:Run: ``signoff sim signoff/dunlin.toml vtof startup --corner slow_cold,fast_hot``
+   before (leak_pct 5.52 and 1.57) and
+   ``signoff sim signoff/dunlin.toml vtof startup --corner slow_cold`` after
+   (leak_pct 3.39, time_ns 423).
