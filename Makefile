@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: check test layout signoff conv drift crossings kickback startup-mismatch
 
 # what CI runs
-check: test signoff
+check: test layout signoff
 
 # drawn cells, GDS under build/ and never committed
 LAYOUT_PYTHON ?= python3
@@ -52,7 +52,7 @@ kickback:
 
 # start-up of fixed mismatch samples at typical and slow_cold
 MISMATCH_CORNERS ?= typical slow_cold
-MISMATCH_SAMPLES ?= 3
+MISMATCH_SAMPLES ?= 5
 MISMATCH_JOBS    ?= 2
 
 startup-mismatch:

@@ -220,3 +220,63 @@ already one of the findings above when the blocks were designed.
      - DR-15
      - Fixed. a and the ring's node load were chosen together, and vtof
        prints k and the ring current at each level.
+
+3. Findings of the first circuit's review
+=========================================
+
+The first circuit as landed was read from its netlists and from a whole CI
+run in a fresh clone on an eight-core machine of the development kind. The
+table gives each finding in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-22
+     - CI failed. conv gave no value at any corner within its 40 minutes,
+       and every ngspice bench ran 2.6 to 3.0 times its recorded CPU time,
+       the trim search alone near 12 CPU minutes.
+     - Serious
+     - The search measures f(1.8 V) of every code in one transient that
+       steps the code, then f(0) only for the codes under the fmax bound,
+       lowest first, and takes the lowest code inside the window. Its runs
+       and those of ranges and startup hold the clock high, which moved the
+       ring frequency by under 0.01%. Every bench's time limit is at least
+       three times its measured time.
+     - Run times, sections 1 and 2, and the whole CI run named there
+   * - DR-23
+     - The bias cell mirrors a follower of vt back into vt, a negative
+       conductance close to the network's own. Where it wins, vt has two
+       states or hysteresis, and neither loop's stability was shown.
+     - Serious
+     - A bench of the net conductance at vt at every code and range, an
+       up-and-down ramp, and the reference loop's step response.
+     - bias bench, rows bias_conductance, bias_conductance_mismatch,
+       bias_hysteresis, bias_hysteresis_vt and the loop rows, every corner
+   * - DR-24
+     - HD3 of -50.1 dBc at ff, 1.62 V, 125 C and -50.4 dBc at -40 C with
+       the searched code.
+     - Serious
+     - See Failures, section 1, for the mend and its attempts.
+     - Crossings, ``make crossings`` and ``make drift``
+   * - DR-25
+     - The crossings were run on tune and ring alone by the drift sweep,
+       not with each block's shortest bench.
+     - Moderate
+     - ``make crossings`` runs vtof, ranges and startup at ss 1.98 V 125 C,
+       ff 1.62 V at -40 C and 125 C, and tt with passives high and low,
+       each with its own search at 27 C and 1.80 V.
+     - Crossings
+   * - DR-26
+     - The start leak loads o0 alone, so stage 0 differs from the other
+       seven in duty and delay.
+     - Moderate
+     - The leak is a cell of its own (dunlin_start), metered by vtof and
+       held under 5% of the ring current. vtof prints the spread of the
+       eight stages' duty cycles at 0 V and 1.8 V.
+     - vtof bench, row start_leak and figure duty_spread_pct, every corner

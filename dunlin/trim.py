@@ -47,12 +47,13 @@ CODES         = (0, 1, 2, 3)
 
 # Window on the 27 C, 1.80 V frequencies of a code. The vtof runs at fast_hot
 # and slow_cold of this network measured f(1.8 V) 10.3% above its ff, 27 C
-# value (41.7 against 37.8 MHz) and a span 5% under its ss, 27 C value, so
-# FMAX_27 keeps fast_hot under the fmax row with 1.98 V below 48 MHz. SPAN_27
-# sits one code step under the typical span, which leaves every process at
-# least one code and holds the slow process to code 0.
+# value (41.7 against 37.8 MHz) and a span 5.5% under its ss, 27 C value, so
+# FMAX_27 keeps fast_hot under the fmax row with 1.98 V below 48 MHz. The
+# drawn ring's wiring lowers every frequency by about 16%, which leaves code 0
+# of the slow process near 24.7 MHz of span at 27 C, so SPAN_27 holds the
+# slow_cold span over the 20 MHz row with 4% to spare and no more.
 FMAX_27 = 40.5e6
-SPAN_27 = 27.5e6
+SPAN_27 = 22.0e6
 
 
 class TrimError(RuntimeError):

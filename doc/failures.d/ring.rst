@@ -105,3 +105,23 @@ Start leak over its bound at slow_cold
    before (leak_pct 5.52 and 1.57) and
    ``signoff sim signoff/dunlin.toml vtof startup --corner slow_cold`` after
    (leak_pct 3.39, time_ns 423).
+
+Drawn ring too slow for the trim window
+---------------------------------------
+
+:Symptom: With the drawn ring extracted, the search found no code on the slow
+   process. Code 0 gave 24.7 MHz of span at ss and 27 C against the window's
+   27.5 MHz.
+:Cause: The ring's own wiring adds 2.1 fF to 2.6 fF to each node, about 20%
+   of its load, and lowers every frequency by about 16%. The estimated loads
+   of the schematic stood for the runs to the FDC cells alone, and the
+   window had been set from schematic runs with 7% to spare.
+:Fix: The layout was tightened first (drains at minimum length, narrower
+   runs), which raised the span only to 24.7 MHz from 23.8 MHz. The window's
+   span bound was then taken again from the extracted ring. At ss the span
+   falls by 5.5% from 27 C and 1.80 V to slow_cold, so 22 MHz at 27 C holds
+   the 20 MHz row. The fmax bound stays at 40.5 MHz.
+:Run: ``signoff run signoff/dunlin_ring.toml`` (search failure at slow_cold),
+   a scratch run with code 0 forced at slow_cold (23.3 MHz extracted against
+   28.0 MHz on the schematic), then
+   ``signoff sim signoff/dunlin_ring.toml vtof --corner slow_cold``.
