@@ -20,7 +20,7 @@ def run(folder, header, netlist, vdd, temp):
     levels = measure.cosine_levels(0, FULL_SCALE, LEVELS)
     floor = FLOOR_COLD if temp < 0 else FLOOR
     results = trim.sweep(Path(folder) / "drift", header, netlist, vdd, levels,
-                         name="drift", floor=floor)
+                         name="drift", floor=floor, clocked=False)
     figures = {}
     for code, frequencies in results.items():
         figures[f"f0_code{code}_mhz"] = frequencies[0] / 1e6

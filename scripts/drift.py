@@ -15,7 +15,7 @@ from dunlin import spice, trim  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "doc" / "drift.rst"
 RUNS = ROOT / "build" / "signoff" / "dunlin.sim.drift" / "spec" / "drift"
-CORES = 2
+CORES = 6
 
 CORNERS = {"typical": "tt", "slow_cold": "ss, res and cap high", "fast_hot": "ff, res and cap low"}
 TEMPS   = [-40, 27, 125]
@@ -75,12 +75,12 @@ def collect(corner, returncode):
 
 def chosen(run):
     """Code that the search picks from the 27 C, 1.80 V figures."""
-    inside = [code for code in CODES
-              if run[f"f18_code{code}_mhz"] <= trim.FMAX_27 / 1e6
-              and run[f"span_code{code}_mhz"] >= trim.SPAN_27 / 1e6]
-    if not inside:
+    tops = {code: run[f"f18_code{code}_mhz"] * 1e6 for code in CODES}
+    try:
+        code, _ = trim.choose(tops, lambda code: run[f"f0_code{code}_mhz"] * 1e6)
+    except trim.TrimError:
         return None
-    return min(inside, key=lambda code: run[f"hd3_code{code}_dbc"])
+    return code
 
 
 # ----------------------------------------------------------------------------
@@ -107,8 +107,10 @@ def document(data):
         "over supply and temperature. The search keeps the codes whose f(1.8 V) is at",
         f"most {trim.FMAX_27 / 1e6:.1f} MHz and whose span is at least "
         f"{trim.SPAN_27 / 1e6:.1f} MHz at 27 C and 1.80 V, and",
-        "picks the one with the lowest HD3. This sheet gives the measured drift that",
-        "sets that window and shows that the chosen code holds the rows.",
+        "picks the lowest code inside it, which has the widest span and the least trim",
+        "conductance at vt. This sheet gives the measured drift that sets that window",
+        "and shows that the chosen code holds the rows. The tuning network and ring",
+        "are the drawn cells, extracted, and the clock is held high as in the search.",
         "",
         "2. Drift and window",
         "-------------------",
@@ -199,7 +201,7 @@ def document(data):
 
 
 def main():
-    # one corner at a time, each on two cores
+    # one corner at a time
     data = {}
     try:
         for corner in CORNERS:

@@ -11,7 +11,6 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = [ROOT / "signoff" / "dunlin.limits.toml", ROOT / "signoff" / "dunlin.toml"]
 README = ROOT / "README.md"
 BEGIN = "<!-- results: written by scripts/results.py -->"
 END = "<!-- end of results -->"
@@ -49,8 +48,33 @@ def source(row, netlist):
     return SOURCE[netlist]
 
 
-def table(values, limits, run):
-    rows = rows_of(limits)
+def limits_of(values):
+    """Limits and configuration files of the run whose values.csv is given.
+
+    A run of signoff/NAME.toml leaves build/signoff/NAME/spec/values.csv.
+    """
+    name = Path(values).resolve().parent.parent.name
+    files = [ROOT / "signoff" / f"{name}.limits.toml", ROOT / "signoff" / f"{name}.toml"]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise ResultsError(f"{values}: no configuration {', '.join(missing)}")
+    return name, files
+
+
+def records_of(values):
+    name, files = limits_of(values)
+    rows = rows_of(files)
+    with open(values, newline="") as stream:
+        records = list(csv.DictReader(stream))
+    if not records:
+        raise ResultsError(f"{values} holds no figure")
+    for record in records:
+        if record["row"] not in rows:
+            raise ResultsError(f"{values}: row '{record['row']}' is in no configuration")
+        yield name, rows[record["row"]], record
+
+
+def table(runs, run):
     lines = [
         BEGIN,
         f"The figures below come from {run}. A row that is absent was not measured "
@@ -59,19 +83,12 @@ def table(values, limits, run):
         "| Row | Corner | Figure | Unit | Limit | Source | Status |",
         "|---|---|---|---|---|---|---|",
     ]
-    with open(values, newline="") as stream:
-        records = list(csv.DictReader(stream))
-    if not records:
-        raise ResultsError(f"{values} holds no figure")
-    for record in records:
-        name = record["row"]
-        if name not in rows:
-            raise ResultsError(f"{values}: row '{name}' is in no configuration")
-        row = rows[name]
+    for config, row, record in (item for values in runs for item in records_of(values)):
+        name = row["name"] if config == "dunlin" else f"{config}: {row['name']}"
         try:
             value = float(record["value"])
         except ValueError:
-            raise ResultsError(f"{values}: row '{name}' has no number") from None
+            raise ResultsError(f"row '{name}' has no number") from None
         status = "met" if within(row, value) else "unmet"
         if row.get("stretch"):
             status += " (stretch)"
@@ -83,11 +100,11 @@ def table(values, limits, run):
 
 def main():
     parser = argparse.ArgumentParser(description="write the results table of README.md")
-    parser.add_argument("values", type=Path, help="values.csv of a sign-off run")
+    parser.add_argument("values", type=Path, nargs="+", help="values.csv of each sign-off run")
     parser.add_argument("--run", required=True, help="words naming the run, for the table's sentence")
     arguments = parser.parse_args()
     try:
-        text = table(arguments.values, LIMITS, arguments.run)
+        text = table(arguments.values, arguments.run)
         readme = README.read_text()
         pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.DOTALL)
         if not pattern.search(readme):
