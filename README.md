@@ -55,7 +55,7 @@ The figures below come from the first whole run of CI (bash .ci/run in a fresh c
 
 ## 2. Use
 
-The project needs ngspice and `signoff`, the sign-off command installed on the design machines, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and such a run is not signed off. Python scripts need numpy, and the tests pytest.
+The project needs ngspice, KLayout's Python module (klayout, installed from requirements.txt), Magic and Netgen, and `signoff`, the sign-off command installed on the design machines, which runs the benches at every corner, checks the drawn cells' DRC and LVS, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and such a run is not signed off. Python scripts need numpy, and the tests pytest.
 
 The typical-corner conversion runs the whole ADC on transistors and prints the five mean counts:
 
@@ -63,30 +63,52 @@ The typical-corner conversion runs the whole ADC on transistors and prints the f
 make conv
 ```
 
-The test command, which CI runs after installing the Python packages, runs the measurement tests and then `signoff run` on every configuration in signoff/:
+The test command, which CI runs after installing the Python packages, runs the measurement tests, draws the layouts under build/gds/ and then runs `signoff run` on every configuration in signoff/:
 
 ```
 make check
 ```
 
-`make drift` sweeps the tuning network and ring over every trim code, temperature and supply at each process corner, and writes doc/drift.rst.
-`make kickback` compares the slow_cold ring with its FDC latches clocked and held, and writes doc/kickback.rst. `make startup-mismatch` runs the start-up bench on fixed mismatch samples at typical and slow_cold; its record is doc/startup_mismatch.rst. doc/runtimes.rst gives the CPU time of every bench in CI against its budget.
+The configurations are signoff/dunlin.toml, which holds every row of the specification with the drawn tuning network and ring extracted and the other blocks as schematics, and signoff/dunlin_tune.toml and signoff/dunlin_ring.toml, which hold the drawn cell's DRC, LVS and one row on that cell alone. In those two, the other blocks of the reduced deck are schematics included as the bench's fixture.
+
+The following sweeps run outside CI and write their records to doc/.
+
+| Target | Runs | Record |
+|---|---|---|
+| `make drift` | tune and ring over every code, -40 C to 125 C and 1.62 V to 1.98 V, at each process | doc/drift.rst |
+| `make crossings` | vtof, ranges and startup at ss 1.98 V 125 C, ff 1.62 V at -40 C and 125 C, tt with passives high and low | doc/crossings.rst |
+| `make startup-mismatch` | startup on 5 fixed mismatch samples at typical and slow_cold | doc/startup_mismatch.rst |
+| `make kickback` | slow_cold ring with its latches clocked and held | doc/kickback.rst |
+
+doc/runtimes.rst gives the CPU time of every bench and the wall time of CI.
 
 ## 3. Tuning and trim
 
 Every resistor of the tuning network is a res_high_po unit u of 1 um by 190 um (about 62 kohm at typical), and a = 2u. Rx joins vin to vt through its midpoint tx, and Ry joins vin to vt through its midpoint m, which an NMOS grounds in range H. The trim shunts hang from tx and from m alike (S1 = 2u on trim1, S0 = 4u on trim0), each switched at its grounded end, so the code scales the input weight, and with it the span, by 1, 0.889, 0.8 and 0.727 for codes 0 to 3. A shunt r at a tap lowers the weight to 1/(2u + u^2/r) and the leg's own conductance at vt by the same amount. Rz, which loads vt in range L, is therefore 2u plus the dual segments u/2 and u/4, each shorted while its bit is 0, so that both ranges keep one conductance at vt and range L exactly twice the input weight at every code. Every range and trim switch sits at a grounded end or below 0.4 V.
 
-The bias cell feeds vt with a supply-independent current, and a follower of vt mirrored back into vt cancels most of the network's conductance, so the ring is tuned in current mode. The trim code is chosen once per process at 27 C and 1.80 V by every bench that needs it, from five cosine-spaced levels on the reduced deck, inside a window of span at least 27.5 MHz and f(1.8 V) at most 40.5 MHz that doc/drift.rst derives from the measured drift.
+The bias cell feeds vt with a supply-independent current, and a follower of vt mirrored back into vt cancels most of the network's conductance, so the ring is tuned in current mode. The start leak (dunlin_start) pulls o0 off the ring's symmetric midpoint, so that the ring starts from rest.
 
-## 4. Files
+The trim code is chosen once per process at 27 C and 1.80 V by every bench that needs it. The search measures f(1.8 V) of every code in one transient that steps the code, then f(0) of the codes whose f(1.8 V) is at most 40.5 MHz, lowest first, and keeps the first whose span is at least 22 MHz. The lowest code has the widest span and the least trim conductance at vt. The clock is held high in the search, which moved the ring frequency by under 0.01% against a running clock.
+
+## 4. Layout
+
+One half's dunlin_tune and dunlin_ring are drawn by the klayout.db scripts in layout/, one file a cell, which also write the images below (generated, `--png`). The resistor units of the tuning network lie in one common-centroid row with a dummy at each end and the switches on the grounded side. The ring's stages sit in two mirrored rows, so o and ob runs have equal lengths, with the crossing at the loop end.
+
+![dunlin_tune](doc/img/dunlin_tune.png)
+![dunlin_ring](doc/img/dunlin_ring.png)
+
+## 5. Files
 
 The project is laid out as follows.
 
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a file: leaf blocks and the levels above |
+| layout/ | klayout.db drawing scripts of the drawn cells, and the kit's layer table |
 | benches/ | ngspice decks and command benches, one a figure group |
-| dunlin/ | measurement code: ngspice runs, frequency, counts, harmonics, SNDR, trim search |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
-| tests/ | tests of the measurement code, with inputs in tests/cases/ |
-| doc/ | design review, failures met, drift table, run times |
+| dunlin/ | measurement code: ngspice runs, frequency, duty cycle, counts, harmonics, SNDR, trim search |
+| signoff/ | the sign-off configurations, their locked limits and the pending list |
+| sweeps/ | the configuration of the crossing corners, used by `make crossings` only |
+| scripts/ | the sweeps' drivers and the results table |
+| tests/ | tests of the measurement code with inputs in tests/cases/, and planted faults in tests/faults/ |
+| doc/ | design review, failures met, drift, crossings, run times, images |
