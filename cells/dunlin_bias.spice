@@ -4,7 +4,7 @@
 
 .subckt dunlin_bias vt vdd vss
 
-* The current into vt is 6.45 Vgs(xmn1)/Rs from the reference, plus 5.5
+* The current into vt is 7.2 Vgs(xmn1)/Rs from the reference, plus 5.5
 * times the current of a follower from vt across Rf. The follower cancels
 * most of the 1.5/u to 1.64/u that the network puts on vt, so the ring is
 * tuned in current mode and the shunt no longer bends f against vin at its
@@ -17,8 +17,14 @@ xrs1  rs1  rs2  vss sky130_fd_pr__res_high_po w=1 l=190
 xrs2  rs2  vss  vss sky130_fd_pr__res_high_po w=1 l=190
 xmn1  y    x    vss vss sky130_fd_pr__nfet_01v8_lvt w=32   l=1    ad=9.28  as=9.28  pd=64.6 ps=64.6 $ deep in weak inversion, for a steep Vgs drift
 xmn2  p    y    x   vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58 ps=8.58 $ follower, lvt for headroom at 1.62 V
-xmp3  p    p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6 $ L = 2 um, 5% rise over the supply range, gate settles in 30 ns
+xmp3  p    p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6 $ L = 2 um, about 3% rise from 1.62 V to 1.98 V
 xmp4  y    p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
+xcy   y    vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+
+* y is the loop's one high-impedance node, and xcy on it sets the dominant
+* pole, for a crossing near 10 MHz and 75 degrees of phase margin. Without
+* it the loop crossed unity at 113 MHz, past the poles at p and x, with 16
+* degrees, and a current step on y rang for 40 ns.
 
 * start-up, on only while y is low
 xms1a sa   vss  vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ four in series, about 0.1 uA
@@ -33,12 +39,12 @@ xms3  p    s    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.122 as=0.
 * the reference could not leave the start-up state.
 
 * reference output into vt
-xmo0  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.6  l=2    ad=2.494 as=2.494 pd=17.8 ps=17.8 $ 1.075 of xmp3, sets f(0) at typical
-xmo1  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.6  l=2    ad=2.494 as=2.494 pd=17.8 ps=17.8
-xmo2  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.6  l=2    ad=2.494 as=2.494 pd=17.8 ps=17.8
-xmo3  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.6  l=2    ad=2.494 as=2.494 pd=17.8 ps=17.8
-xmo4  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.6  l=2    ad=2.494 as=2.494 pd=17.8 ps=17.8
-xmo5  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.6  l=2    ad=2.494 as=2.494 pd=17.8 ps=17.8
+xmo0  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6  l=2    ad=2.784 as=2.784 pd=19.8 ps=19.8 $ 1.2 of xmp3, sets f(0) and the standing ring current at 1.62 V
+xmo1  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6  l=2    ad=2.784 as=2.784 pd=19.8 ps=19.8
+xmo2  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6  l=2    ad=2.784 as=2.784 pd=19.8 ps=19.8
+xmo3  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6  l=2    ad=2.784 as=2.784 pd=19.8 ps=19.8
+xmo4  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6  l=2    ad=2.784 as=2.784 pd=19.8 ps=19.8
+xmo5  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6  l=2    ad=2.784 as=2.784 pd=19.8 ps=19.8
 
 * follower of vt across Rf, mirrored back into vt
 xmn6  q    vt   f   vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58 ps=8.58

@@ -83,3 +83,65 @@ Benches over their CPU budget
    would shorten every 0 V window.
 :Run: ``signoff sim signoff/dunlin.toml vtof``, ``ranges`` and ``startup``
    at typical, slow_cold and fast_hot.
+
+Reference loop rang at 100 MHz
+------------------------------
+
+:Symptom: The bias bench, with the reference loop broken at the gate of
+   xmn2, measured a crossing at 113 MHz and 16 degrees of phase margin at
+   typical. A 0.5 uA step into y rang at about 100 MHz for 40 ns, and the
+   output current overshot its final change by 135%.
+:Cause: y is the loop's one high-impedance node but held only device
+   capacitance, so the dominant pole sat near 3 MHz and the loop crossed
+   unity beyond the poles at p and x.
+:Fix: xcy, a MIM capacitor of 0.5 pF from y to vss. The loop now crosses at
+   7 MHz to 11 MHz with 75 to 79 degrees over the three corners. The bias
+   alone, with vt held at 0.9 V, reaches 98% of its current 440 ns after a
+   supply ramp from rest at slow_cold, against 285 ns before, and the
+   startup bench at slow_cold measured 327 ns with the final bias.
+:Run: ``signoff sim signoff/dunlin.toml bias`` at typical, slow_cold and
+   fast_hot, and a scratch step response of the bias alone.
+
+HD3 over -52 dBc at 1.62 V
+--------------------------
+
+:Symptom: The drift sweep measured HD3 of -50.6 dBc at ff, 1.62 V, -40 C and
+   -50.1 dBc at 125 C with code 2, and HD3 also worsened at 1.62 V on the
+   other processes. With the drawn tuning network and ring, code 2 still
+   gave -50.3 dBc at ff, 1.62 V and 125 C.
+:Cause: The output mirrors do not run short of headroom. At ff, 125 C and
+   1.62 V, vdd - vt is 0.62 V at full scale (0.41 V at -40 C), and the
+   reference output falls by only 1.6% over the input range. The bias
+   current itself falls with the supply, through the output conductance of
+   xmo and xmi, by about 3% for the reference and 5.5% to 9.6% for the
+   follower from 1.98 V to 1.62 V at a fixed vt. The ring's current at 0 V
+   is the small difference of the bias current and the network's (1.5 uA of
+   22 uA at ff, 125 C, code 2), so it lost a quarter of its value and the
+   ring ran near its threshold at the low end. Feeding the bias alone from
+   1.80 V with every other node at 1.62 V brought HD3 to -56.0 dBc. Feeding
+   only the reference or only the follower from 1.80 V gave -54.4 dBc and
+   -55.6 dBc, each through a higher f(0) with no other change in the curve.
+:Fix: The reference output devices xmo0 to xmo5 are 9.6 um wide in place of
+   8.6 um, 1.2 times xmp3, which adds about 1.2 uA of standing current at
+   every supply. The table below gives the three widths that were tried,
+   with code 2 on the fast process and code 1 on the slow process at 1.62 V.
+   With the last, the search picks code 1 on the fast process and code 0 on
+   the typical and slow processes, and the worst HD3 of a picked code at
+   1.62 V is -56.7 dBc (ss, 125 C, code 0).
+
+   ===  ==========  =========  ===========  ============  =============
+   Try  xmo width   Ring       ff, -40 C    ff, 125 C     ss, 125 C,
+                                                          code 1
+   ===  ==========  =========  ===========  ============  =============
+   0    8.6 um      drawn      not run      -50.3 dBc     not run
+   1    9.0 um      schematic  -58.4 dBc    -51.9 dBc     not run
+   2    9.2 um      schematic  -64.6 dBc    -54.6 dBc     not run
+   2    9.2 um      drawn      -57.2 dBc    -54.4 dBc     -50.8 dBc
+   3    9.6 um      drawn      -68.1 dBc    -55.6 dBc     -55.3 dBc
+   ===  ==========  =========  ===========  ============  =============
+
+:Run: ``signoff sim signoff/dunlin.toml drift --corner CORNER --at
+   temp=-40,125 --at vdd=1.62 -j 2`` at fast_hot, typical and slow_cold,
+   ``signoff sim signoff/dunlin.toml vtof`` at the three corners, scratch
+   reduced-deck sweeps with the bias outputs metered, DC sweeps of the bias
+   alone over the supply, and a scratch drift run of try 0 at ff, 125 C.
