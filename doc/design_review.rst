@@ -254,16 +254,27 @@ table gives each finding in the same form as section 1.
        conductance close to the network's own. Where it wins, vt has two
        states or hysteresis, and neither loop's stability was shown.
      - Serious
-     - A bench of the net conductance at vt at every code and range, an
-       up-and-down ramp, and the reference loop's step response.
-     - bias bench, rows bias_conductance, bias_conductance_mismatch,
-       bias_hysteresis, bias_hysteresis_vt and the loop rows, every corner
+     - A bench of the net conductance at vt over vt from 0.5 V to 1.4 V at
+       every code and range, an up-and-down staircase of vin with the ring
+       running, and both loops broken in .ac. The reference loop rang, and
+       a 0.5 pF MIM capacitor on y now gives it 75 to 79 degrees. The
+       follower loop's return ratio stays at 0.79 to 0.88. Under mismatch
+       at fast_hot the net conductance kept 0.082 of the network's own in
+       20 scratch draws, above zero but under the 0.1 held at typical.
+     - bias bench, rows bias_conductance, bias_conductance_mismatch (5
+       samples at typical), bias_hysteresis, bias_hysteresis_vt,
+       bias_reference_margin and bias_follower_gain, every corner, and the
+       planted fault fault_circuit
    * - DR-24
      - HD3 of -50.1 dBc at ff, 1.62 V, 125 C and -50.4 dBc at -40 C with
        the searched code.
      - Serious
-     - See Failures, section 1, for the mend and its attempts.
-     - Crossings, ``make crossings`` and ``make drift``
+     - The bias current falls with the supply and the ring's standing
+       current at 0 V is the small difference of the bias and the network,
+       so the ring ran near threshold at the low end. Wider reference output
+       devices add about 1.2 uA of standing current. Three widths were
+       tried (Failures, section 1).
+     - Crossings, ``make crossings``, and Drift of the V-to-f curve
    * - DR-25
      - The crossings were run on tune and ring alone by the drift sweep,
        not with each block's shortest bench.

@@ -11,23 +11,22 @@ Start-up under mismatch
 
 Mismatch can make a latched o_k = ob_k state of the ring stickier than it is
 on nominal devices. The startup bench was therefore run on fixed mismatch
-samples 1 to 3 at typical and at slow_cold, beside the nominal run of each
-corner. Each run searches its own trim code and starts the reduced deck from
-rest with a supply ramp, from .op, and from both latched patterns, at 0 V and
-1.8 V input. The worst of the eight starts is reported.
+samples 1 to 5 at typical and at slow_cold. Each run searches its own trim
+code at 27 C and 1.80 V on its own mismatched devices, and starts the reduced
+deck, with the drawn tuning network and ring extracted, from rest with a
+supply ramp, from .op, and from both latched patterns, at 0 V and 1.8 V
+input. The clock is held high. The worst of the eight starts is reported.
 
-The figures below were made by ``make startup-mismatch MISMATCH_CORNERS=typical
-MISMATCH_JOBS=1`` and ``make startup-mismatch MISMATCH_CORNERS=slow_cold
-MISMATCH_JOBS=1``, run side by side. Each runs ``signoff sim
-signoff/dunlin.toml startup --corner CORNER --samples 3`` into
-build/signoff/dunlin.mismatch.CORNER.
+The figures below were made by ``make startup-mismatch MISMATCH_JOBS=2`` on
+the cells and benches of commit e7a64fe, which runs ``signoff sim signoff/dunlin.toml startup --corner CORNER
+--samples 5`` into build/signoff/dunlin.mismatch.CORNER for typical and
+slow_cold, each with its nominal run beside the samples.
 
 2. Results
 ==========
 
-Every run started within the startup row's limit of 1000 ns, and every run of
-one process chose the same code. The table gives the worst start of each run
-and the ngspice CPU time on one thread.
+Every run started within the startup row's limit of 1000 ns. The table gives
+the worst start of each run and the ngspice CPU time on one thread.
 
 .. list-table::
    :header-rows: 1
@@ -39,48 +38,75 @@ and the ngspice CPU time on one thread.
      - CPU time (s)
    * - typical
      - nominal
-     - 318.6
-     - 1
-     - 414
+     - 316.6
+     - 0
+     - 137
    * - typical
      - 1
-     - 327.1
-     - 1
-     - 436
+     - 375.2
+     - 0
+     - 135
    * - typical
      - 2
-     - 270.6
+     - 282.4
      - 1
-     - 417
+     - 144
    * - typical
      - 3
-     - 304.0
+     - 382.3
+     - 0
+     - 138
+   * - typical
+     - 4
+     - 318.4
      - 1
-     - 422
+     - 155
+   * - typical
+     - 5
+     - 294.2
+     - 0
+     - 149
    * - slow_cold
      - nominal
-     - 475.7
+     - 326.8
      - 0
-     - 430
+     - 134
    * - slow_cold
      - 1
-     - 481.9
+     - 381.4
      - 0
-     - 399
+     - 136
    * - slow_cold
      - 2
-     - 408.2
+     - 365.9
      - 0
-     - 436
+     - 152
    * - slow_cold
      - 3
-     - 441.9
+     - 387.8
      - 0
-     - 408
+     - 162
+   * - slow_cold
+     - 4
+     - 412.4
+     - 0
+     - 144
+   * - slow_cold
+     - 5
+     - 300.9
+     - 0
+     - 146
 
-The worst start over all samples is 481.9 ns (slow_cold, sample 1), which
-leaves about half of the 1000 ns limit. Mismatch moved the worst start by
--15% to +3% against the nominal run of its corner.
+The worst start over all samples is 412.4 ns (slow_cold, sample 4), which
+leaves more than half of the 1000 ns limit. In every run but one the worst
+case was the start from rest at 0 V input, and in that one (of the twelve)
+the start from rest at 1.8 V. The latched starts did not bind in any sample.
 
-In every run the worst case was the start from rest at 0 V input, which the
-bias's own start-up sets. The latched starts did not bind in any sample.
+At typical, samples 2 and 4 chose code 1 where the nominal run chose code 0.
+Their f(1.8 V) at code 0 and 27 C was 42.8 MHz and 42.3 MHz, over the
+search's 40.5 MHz bound, against 35.8 MHz for sample 1. The draw moves f(0)
+most (8.2 MHz to 13.8 MHz at the code searched), because the ring's standing
+current is the small difference of the bias current and the network's, so
+mirror mismatch in the bias cell shifts it by several times its own share.
+Each sample stands for a chip of its own, which is trimmed at 27 C and
+1.80 V on its own devices.

@@ -79,10 +79,22 @@ Benches over their CPU budget
    simulated time. The search alone takes about 230 s, since each of its four
    codes holds a 733 ns window at 0 V for the 3 MHz floor. The range bench
    holds eight 0 V windows sized for 1.3 MHz.
-:Fix: None yet. The open item is a higher f(0) on the upper codes, which
-   would shorten every 0 V window.
+:Fix: None at first, and the clean-clone CI run then failed on time (conv
+   gave no value within 40 minutes, and every bench ran 2.6 to 3.0 times
+   longer on that machine). Three changes followed. The search now measures
+   f(1.8 V) of every code in one transient that steps the code, and the long
+   0 V window only for the codes under the fmax bound, lowest first. The
+   search, ranges and startup hold the clock high, which halves the CPU time
+   of a deck and moved the ring frequency by under 0.01% (0.01 MHz at
+   22.7 MHz) against a running clock. A largest step of 1 ns was tried as
+   well and moved f(1.8 V) by 11%, so the step stays at 0.2 ns. vtof fell
+   to about 2 CPU minutes, startup to 2.5, a ranges run to 1.7 and conv to
+   13.8.
 :Run: ``signoff sim signoff/dunlin.toml vtof``, ``ranges`` and ``startup``
-   at typical, slow_cold and fast_hot.
+   at typical, slow_cold and fast_hot before, scratch runs of one search code
+   with the clock running and held and with 0.2 ns, 1 ns and 5 ns steps, then
+   ``signoff sim signoff/dunlin.toml vtof``, ``ranges``, ``startup`` and
+   ``conv`` at typical after.
 
 Reference loop rang at 100 MHz
 ------------------------------
