@@ -37,6 +37,12 @@ class DriftError(RuntimeError):
     pass
 
 
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True)
+    return result.stdout.strip() or "unknown"
+
+
 def command(corner):
     return ["signoff", "sim", "signoff/dunlin.toml", "drift", "--corner", corner, "-j", str(CORES),
             "--at", "temp=" + ",".join(str(t) for t in TEMPS),
@@ -193,7 +199,7 @@ def document(data):
         "5. Source",
         "---------",
         "",
-        "The table was made by ``scripts/drift.py``, which ran:",
+        f"The table was made by ``scripts/drift.py`` at commit {commit()}, which ran:",
         "",
     ]
     lines += [f"* ``{' '.join(command(corner))}``" for corner in CORNERS]
