@@ -15,11 +15,16 @@ check: test layout signoff
 LAYOUT_PYTHON ?= python3
 DRAWN         := dunlin_tune dunlin_ring
 
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice)
 
 build/gds/%.gds: layout/%.py layout/sky130.py
 	@mkdir -p build/gds
 	PYTHONPATH=. $(LAYOUT_PYTHON) layout/$*.py $@
+
+# Extracted netlists, which each drawn cell's configuration takes as the other
+# drawn cell in its bench, so that both search the same code as sign-off.
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/$*.toml $*
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests

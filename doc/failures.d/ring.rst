@@ -125,3 +125,18 @@ Drawn ring too slow for the trim window
    a scratch run with code 0 forced at slow_cold (23.3 MHz extracted against
    28.0 MHz on the schematic), then
    ``signoff sim signoff/dunlin_ring.toml vtof --corner slow_cold``.
+
+Configurations of the drawn cells searched other codes
+------------------------------------------------------
+
+:Symptom: In the first whole CI run, the vtof bench of signoff/dunlin_tune.toml
+   chose codes 2, 1 and 3 at typical, slow_cold and fast_hot, where every bench
+   of signoff/dunlin.toml chose 0, 0 and 1.
+:Cause: That configuration took the ring from its schematic, about 19% faster
+   than the drawn ring, so code 0 passed the search's fmax bound.
+:Fix: ``make layout`` also writes the extracted netlists of both drawn cells,
+   and each drawn cell's configuration includes the other's extracted netlist
+   in its bench. The tuning network's configuration then chose codes 0 and 1
+   at typical and fast_hot, as sign-off does.
+:Run: ``bash .ci/run`` in a fresh clone at commit 4d6f9d6, then
+   ``signoff sim signoff/dunlin_tune.toml vtof --corner typical,fast_hot``.
