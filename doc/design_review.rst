@@ -247,7 +247,8 @@ table gives each finding in the same form as section 1.
        lowest first, and takes the lowest code inside the window. Its runs
        and those of ranges and startup hold the clock high, which moved the
        ring frequency by under 0.01%. Every bench's time limit is at least
-       three times its measured time.
+       three times its measured time. A whole CI run took 19.4 minutes and
+       the search 0.5 CPU minutes.
      - Run times, sections 1 and 2, and the whole CI run named there
    * - DR-23
      - The bias cell mirrors a follower of vt back into vt, a negative
@@ -288,6 +289,10 @@ table gives each finding in the same form as section 1.
        seven in duty and delay.
      - Moderate
      - The leak is a cell of its own (dunlin_start), metered by vtof and
-       held under 5% of the ring current. vtof prints the spread of the
-       eight stages' duty cycles at 0 V and 1.8 V.
+       held under 5% of the ring current, which took eight long devices in
+       series in place of six. vtof prints the spread of the eight stages'
+       duty cycles at 0 V and 1.8 V. In the whole CI run of commit 4d6f9d6
+       the leak drew 0.9% to 2.7% of the ring current and the duty cycles
+       spread by 3.0 to 5.6 points, largest at 0 V on stages 1 and 2 next
+       to the leak. The spread is printed and bounded by no row.
      - vtof bench, row start_leak and figure duty_spread_pct, every corner
