@@ -16,7 +16,8 @@ BEGIN = "<!-- results: written by scripts/results.py -->"
 END = "<!-- end of results -->"
 
 # figures of the model bench come from the model, the rest from SPICE
-SOURCE = {"schematic": "schematic", "extracted": "extracted", "c": "extracted", "rc": "extracted"}
+SOURCE = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted", "c": "extracted",
+          "rc": "extracted"}
 
 
 class ResultsError(RuntimeError):
