@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dunlin import measure, spice
+from dunlin import measure, spice, trim
 
 FULL_SCALE = {"H": 1.8, "L": 0.9}
 CODES      = (0, 1, 2, 3)
@@ -30,7 +30,6 @@ RAMP_EDGE   = 100e-9
 RAMP_SETTLE = 150e-9
 RAMP_WINDOW = 400e-9
 RAMP_START  = 250e-9
-RING_HIGH   = 1.0
 STEP        = 0.2e-9
 
 # loop breaks, closed at DC and open from 1 Hz up
@@ -204,10 +203,8 @@ def ramp_deck(header, netlist, vdd, range_name, code, points):
         "x_start o0 vt 0 dunlin_start",
         "",
         "* ring started running",
+        *trim.running_state(prefix=""),
     ]
-    for k in range(8):
-        high = RING_HIGH if k % 2 == 0 else 0.0
-        lines.append(f".ic v(o{k})={high} v(ob{k})={RING_HIGH - high}")
     lines += [
         "",
         ".control",

@@ -102,6 +102,15 @@ def save_name(vector):
     return vector
 
 
+def running_state(prefix="xh."):
+    """.ic lines that start the ring running, away from its latched states."""
+    lines = []
+    for k in range(8):
+        high = RING_HIGH if k % 2 == 0 else 0.0
+        lines.append(f".ic v({prefix}o{k})={high} v({prefix}ob{k})={RING_HIGH - high}")
+    return lines
+
+
 def clock_source(vdd, clocked):
     if not clocked:
         return f"vclk clk_source 0 {vdd}"
@@ -148,10 +157,8 @@ def sweep_deck(header, netlist, vdd, levels, rows, codes, temp=None, raw="sweep"
         "xh in clk range_l trim1 trim0 vdd 0 vtof_half",
         "",
         "* ring started running, away from its latched states",
+        *running_state(),
     ]
-    for k in range(8):
-        high_node = RING_HIGH if k % 2 == 0 else 0.0
-        lines.append(f".ic v(xh.o{k})={high_node} v(xh.ob{k})={RING_HIGH - high_node}")
     lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
     if temp is not None:
         lines.append(f"option temp={temp}")
