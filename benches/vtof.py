@@ -57,10 +57,9 @@ def run(folder, header, netlist, vdd):
 
     # stage duty cycles and start leak at both ends of the range
     spreads, leaks = [], []
-    difference = table["v(xh.o0)"] - table["v(xh.ob0)"]
+    crossings = measure.crossings(table["time"], table["v(xh.o0)"] - table["v(xh.ob0)"])
     for index in (0, LEVELS - 1):
-        edges = measure.crossings(table["time"], difference)
-        edges = edges[(edges >= rows[index][1]) & (edges <= rows[index][2])]
+        edges = crossings[(crossings >= rows[index][1]) & (crossings <= rows[index][2])]
         duties = [measure.duty_cycle(table["time"], table[o] - table[ob], edges[0], edges[-1])
                   for o, ob in STAGES]
         spreads.append((max(duties) - min(duties)) * 100)
