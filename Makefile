@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/dunlin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout signoff conv drift crossings kickback startup-mismatch
+.PHONY: check test layout signoff conv drift crossings kickback startup-mismatch plots
 
 # what CI runs
 check: test layout signoff
@@ -29,14 +29,23 @@ build/extracted/%.spice: build/gds/%.gds
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
-# every configuration, whole, then the open items
+# Every configuration, whole and side by side, then the open items. The drawn
+# cells' runs are short and fill the cores that conv leaves idle.
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	    cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 # typical conversion, five mean counts
 conv:
@@ -77,3 +86,7 @@ startup-mismatch:
 	    done; \
 	done; \
 	exit $$status
+
+# datasheet plots from the whole sign-off run, into doc/img
+plots:
+	PYTHONPATH=. $(PYTHON) scripts/plots.py build/signoff/dunlin/spec doc/img

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dunlin import measure, spice, trim
+from dunlin import measure, model, spice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -37,6 +37,8 @@ SAMPLE_AHEAD    = 0.25e-9    # marks are read this long before the next rising e
 RING_HIGH       = 1.0        # .ic level of a high ring node, near the ring's supply
 STEP            = 0.2e-9     # largest time step
 RELTOL          = 2e-3
+FIT_LEVELS      = 7          # reduced-deck levels for the model's polynomial
+FLOOR_SHARE     = 0.5        # of the search's f(0) at 27 C, to size the level windows
 
 HALVES = ("p", "n")
 
@@ -378,7 +380,7 @@ def run(folder, header, netlist, vdd, search=None):
     figures = {}
 
     # trim code
-    code, _ = search(folder / "trim", header, netlist)
+    code, (bottom, _) = search(folder / "trim", header, netlist)
     if code not in range(4):
         raise ConversionError(f"trim search returned code {code}")
     figures["trim_code"] = code
@@ -413,6 +415,21 @@ def run(folder, header, netlist, vdd, search=None):
               f"16 df/f_clk {expected:+.3f}", file=sys.stderr)
     figures["min_step"] = float(np.min(np.diff(means)))
 
+    # model against the transistors, with a polynomial fitted at this corner
+    levels = list(measure.cosine_levels(0, FULL_SCALE, FIT_LEVELS))
+    fitted, _ = trim.half_sweep(folder / "vtof", header, netlist, vdd, levels, code,
+                                floor=FLOOR_SHARE * bottom)
+    coefficients, residual = model.fit(levels, fitted["xh"][0])
+    print(f"conv: polynomial fit {cpu_minutes() - searched:.1f} CPU minutes after the search, "
+          f"worst residual {residual / 1e3:.1f} kHz", file=sys.stderr)
+    modelled = model.level_means(folder / "model", coefficients, coefficients, LEVELS, CLOCKS, SETTLE)
+    full = model.full_scale(folder / "full_scale", coefficients, coefficients)
+    errors = np.abs(modelled - np.array(means)) / full * 100
+    for index, value in enumerate(modelled):
+        figures[f"model_level{index + 1}"] = value
+    figures["model_full_scale"] = full
+    figures["model_error_pct"] = float(np.max(errors))
+
     # power at mid-scale, by supply group and input pin
     parts = power_parts(table, vdd, supplies, results[MID_LEVEL]["window"])
     figures["power_uw"] = sum(parts.values()) * 1e6
@@ -437,7 +454,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         figures = run(folder, header, netlist, vdd)
-    except (ConversionError, trim.TrimError, measure.MeasureError, spice.SpiceError) as error:
+    except (ConversionError, model.ModelError, trim.TrimError, measure.MeasureError,
+            spice.SpiceError) as error:
         print(f"conv: {error}", file=sys.stderr)
         return 1
 

@@ -18,6 +18,15 @@ x_ring  vt_ring vss o0 o1 o2 o3 o4 o5 o6 o7 ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 dunl
 vleak   o0 o0_leak 0
 x_start o0_leak vt vss dunlin_start
 
+x_loads o0 o1 o2 o3 o4 o5 o6 o7 ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 clk vdd vss vtof_loads
+
+.ends vtof_half
+
+
+* Ring loads: latches, clock branch and wires. The noise deck holds the ring
+* nodes and instantiates these loads on its own.
+.subckt vtof_loads o0 o1 o2 o3 o4 o5 o6 o7 ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 clk vdd vss
+
 * clock branch of one half
 x_clk   clk vss vss vdd vdd clk_latch sky130_fd_sc_hd__clkbuf_4
 cw_clk  clk_latch vss 30f   $ branch along eight latches
@@ -60,4 +69,4 @@ cw_ob6  ob6 vss 2.4f
 cw_o7   o7  vss 2.4f
 cw_ob7  ob7 vss 2.4f
 
-.ends vtof_half
+.ends vtof_loads

@@ -85,13 +85,23 @@ def input_pwl(levels, rows):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-RING_NODES  = ["v(xh.o0)", "v(xh.ob0)"]
-RING_PROBES = ["v(xh.vt)", "i(v.xh.vring)"]
+def ring_nodes(half="xh"):
+    return [f"v({half}.o0)", f"v({half}.ob0)"]
 
 
-def saved_vectors(probes, extra):
-    """Raw-file names of what a sweep saves, the ring's first stage first."""
-    names = RING_NODES + (RING_PROBES if probes else [])
+def ring_probes(half="xh"):
+    return [f"v({half}.vt)", f"i(v.{half}.vring)"]
+
+
+RING_NODES  = ring_nodes()
+RING_PROBES = ring_probes()
+
+
+def saved_vectors(probes, extra, halves=("xh",)):
+    """Raw-file names of what a sweep saves, the rings' first stages first."""
+    names = [node for half in halves for node in ring_nodes(half)]
+    if probes:
+        names += [probe for half in halves for probe in ring_probes(half)]
     return names + [name for name in extra if name not in names]
 
 
@@ -120,13 +130,14 @@ def clock_source(vdd, clocked):
 
 
 def sweep_deck(header, netlist, vdd, levels, rows, codes, temp=None, raw="sweep", probes=False,
-               clocked=True, trim_pwl=None, extra=()):
+               clocked=True, trim_pwl=None, extra=(), halves=("xh",)):
     """One deck that runs one transient per trim code over the levels.
 
     With clocked false the clock is held high, so the latches track and load
     the ring exactly as they do between clock edges. A trim_pwl pair of
     waveforms (trim1, trim0) steps the code inside one transient in place of
-    one transient per code.
+    one transient per code. Each name in halves is one instance of the
+    half on the same pins, which in a mismatch run draws its own devices.
     """
     stop = rows[-1][2]
     lines = [
@@ -154,15 +165,15 @@ def sweep_deck(header, netlist, vdd, levels, rows, codes, temp=None, raw="sweep"
         f"vtrim0 trim0_source 0 {trim_pwl[1] if trim_pwl else 0}",
         f"rtrim0 trim0_source trim0 {STATIC_OHM}",
         "",
-        "xh in clk range_l trim1 trim0 vdd 0 vtof_half",
-        "",
-        "* ring started running, away from its latched states",
-        *running_state(),
     ]
+    lines += [f"{half} in clk range_l trim1 trim0 vdd 0 vtof_half" for half in halves]
+    lines += ["", "* ring started running, away from its latched states"]
+    lines += [line for half in halves for line in running_state(f"{half}.")]
     lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
     if temp is not None:
         lines.append(f"option temp={temp}")
-    lines.append("save " + " ".join(save_name(vector) for vector in saved_vectors(probes, extra)))
+    saved = saved_vectors(probes, extra, halves)
+    lines.append("save " + " ".join(save_name(vector) for vector in saved))
     if trim_pwl:
         lines += [f"tran {STEP:.6g} {stop:.6g}", f"write {raw}.raw"]
     else:
@@ -177,10 +188,10 @@ def sweep_deck(header, netlist, vdd, levels, rows, codes, temp=None, raw="sweep"
     return "\n".join(lines) + "\n"
 
 
-def level_frequencies(table, levels, rows, min_periods=MIN_PERIODS):
+def level_frequencies(table, levels, rows, min_periods=MIN_PERIODS, half="xh"):
     """Ring frequency at each level, from o0 - ob0 over whole periods."""
     time = table["time"]
-    difference = table["v(xh.o0)"] - table["v(xh.ob0)"]
+    difference = table[f"v({half}.o0)"] - table[f"v({half}.ob0)"]
     frequencies = []
     for level, (_, start, stop) in zip(levels, rows):
         try:
@@ -198,18 +209,18 @@ def window_mean(time, value, start, stop):
     return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
-def level_operating_points(table, levels, rows):
+def level_operating_points(table, levels, rows, half="xh"):
     """Ring supply current and vt at each level, averaged over whole periods."""
     time = table["time"]
-    difference = table["v(xh.o0)"] - table["v(xh.ob0)"]
+    difference = table[f"v({half}.o0)"] - table[f"v({half}.ob0)"]
     current, vt = [], []
     for level, (_, start, stop) in zip(levels, rows):
         edges = measure.crossings(time, difference)
         edges = edges[(edges >= start) & (edges <= stop)]
         if len(edges) < 2:
             raise TrimError(f"no whole ring period at {level:.4g} V")
-        current.append(window_mean(time, table["i(v.xh.vring)"], edges[0], edges[-1]))
-        vt.append(window_mean(time, table["v(xh.vt)"], edges[0], edges[-1]))
+        current.append(window_mean(time, table[f"i(v.{half}.vring)"], edges[0], edges[-1]))
+        vt.append(window_mean(time, table[f"v({half}.vt)"], edges[0], edges[-1]))
     return np.array(current), np.array(vt)
 
 
@@ -241,6 +252,31 @@ def sweep(workdir, header, netlist, vdd, levels, codes=CODES, temp=None, name="s
         if tables is not None:
             tables[code] = (table, rows)
     return results
+
+
+def half_sweep(workdir, header, netlist, vdd, levels, code, halves=("xh",), temp=None,
+               name="halves", floor=F_FLOOR):
+    """Frequencies, ring current and vt at each level for each half, at one code.
+
+    Returns {half: (frequencies, current, vt)} and the waveforms with the
+    level schedule.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    levels = [float(level) for level in levels]
+    rows = schedule(levels, floor)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(sweep_deck(header, netlist, vdd, levels, rows, [code], temp, name, True,
+                               halves=halves))
+    spice.run_ngspice(deck)
+    table = spice.read_raw(workdir / f"{name}_{code}.raw",
+                           names=saved_vectors(True, (), halves))
+    results = {}
+    for half in halves:
+        frequencies = level_frequencies(table, levels, rows, half=half)
+        current, vt = level_operating_points(table, levels, rows, half=half)
+        results[half] = (frequencies, current, vt)
+    return results, (table, rows)
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py  V-to-f fit, jitter estimate and the model's spectrum
+# ----------------------------------------------------------------------------
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dunlin import jitter, measure, model, spectrum, spice, trim
+
+FULL_SCALE  = 1.8
+COMMON_MODE = 0.9
+LEVELS      = 7
+FLOOR_SHARE = 0.5          # of the search's f(0), to size the level windows
+
+# Coherent tone: 49 cycles in 32768 clocks is 149.5 kHz, and 163 bins hold
+# the 500 kHz band.
+RECORD      = 32768
+CYCLES      = 49
+BAND_BINS   = int(500e3 / (model.CLOCK / RECORD))
+AMPLITUDE   = 10 ** (-1 / 20)  # of full scale
+SETTLE      = 256              # clocks dropped ahead of the record
+MODEL_SEED  = 7
+
+# Full scale is twice the span, so the model's 1.5% of full scale against
+# conv is 3% of the span. The fit may take a tenth of that.
+FIT_LIMIT   = 0.3e-2
+
+
+class ModelBenchError(RuntimeError):
+    pass
+
+
+def tone():
+    clock = np.arange(SETTLE + RECORD)
+    swing = AMPLITUDE * FULL_SCALE / 2 * np.sin(2 * np.pi * CYCLES * (clock - SETTLE) / RECORD)
+    return np.column_stack((COMMON_MODE + swing, COMMON_MODE - swing))
+
+
+def run(folder, header, netlist, vdd, temp, seed):
+    folder = Path(folder)
+    figures = {}
+
+    # trim code, at 27 C and 1.80 V
+    code, (bottom, _) = trim.search(folder / "trim", header, netlist)
+    figures["trim_code"] = code
+
+    # V-to-f of each half at the corner. Outside a mismatch run the halves
+    # are equal, so one is simulated for both. The windows are sized from
+    # this code's own f(0) at 27 C, which the corners move by under 30%.
+    halves = ("xp", "xn") if seed else ("xp",)
+    levels = list(measure.cosine_levels(0, FULL_SCALE, LEVELS))
+    results, (table, rows) = trim.half_sweep(folder / "vtof", header, netlist, vdd, levels, code,
+                                             halves=halves, name="halves",
+                                             floor=FLOOR_SHARE * bottom)
+    coefficients = {}
+    for half in halves:
+        frequencies = results[half][0]
+        coefficients[half], residual = model.fit(levels, frequencies)
+        span = frequencies[-1] - frequencies[0]
+        figures[f"fit_error_pct_{half[1]}"] = residual / span * 100
+        if residual > FIT_LIMIT * span:
+            raise ModelBenchError(
+                f"half {half[1]}: polynomial misses a level by {residual / 1e3:.1f} kHz "
+                f"of a {span / 1e6:.2f} MHz span")
+        for power, value in enumerate(coefficients[half]):
+            figures[f"c{power}_{half[1]}"] = value
+    positive = coefficients["xp"]
+    negative = coefficients.get("xn", positive)
+
+    # jitter of one stage transition at mid-scale, from .noise
+    index = LEVELS // 2
+    middle = levels[index]
+    frequencies, _, vt = results["xp"]
+    slope = jitter.stage_slope(table, rows[index][1], rows[index][2], half="xp")
+    noise = jitter.estimate(folder / "noise", header, netlist, vdd, temp, middle, code, vt[index],
+                            frequencies[index], model.slope(positive, middle), slope)
+    figures.update(noise)
+
+    # coherent tone through the model, spectrum of the difference stream
+    count_p, count_n = model.run(folder / "model", positive, negative, tone(),
+                                 jitter=noise["jitter_ps_rms"] * 1e-12, seed=MODEL_SEED)
+    stream = spectrum.difference(count_p[SETTLE:], count_n[SETTLE:])
+    result = spectrum.analyse(stream, RECORD, CYCLES, BAND_BINS)
+    full = model.full_scale(folder / "full_scale", positive, negative)
+    figures["sndr_db"] = result["sndr_db"]
+    figures["hd2_dbc"] = result["hd2_dbc"]
+    figures["hd3_dbc"] = result["hd3_dbc"]
+    figures["tone_dbfs"] = 20 * np.log10(abs(result["tone"]) * 2 / full)
+    figures["full_scale_counts"] = full
+
+    # untrimmed offset, the halves' difference at zero differential input
+    offset = model.COUNTS * (model.frequency(positive, COMMON_MODE) -
+                             model.frequency(negative, COMMON_MODE)) / model.CLOCK
+    figures["offset_pct"] = offset / full * 100
+    np.savetxt(folder / "stream.txt", stream, fmt="%d")
+    return figures
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                      float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                      os.environ.get("SIGNOFF_SEED", ""))
+    except (ModelBenchError, model.ModelError, jitter.JitterError, trim.TrimError,
+            measure.MeasureError, spice.SpiceError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"model: CPU time {cpu:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
