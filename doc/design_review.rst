@@ -70,7 +70,7 @@ its row in signoff/pending.
      - Serious
      - conv starts both rings running by .ic, pre-rolls 300 ns, and fails
        if any stage did not toggle in a level's first 10 clocks.
-     - conv bench, rows conversion_typical and conversion
+     - conv bench, rows conversion_typical, conversion and model_agreement
    * - DR-7
      - The rings and every shunt at vt draw from vdd, and dfxtp_1 takes
        4 uW at 100 MHz, so the plan's parts summed to 620 uW to 680 uW.
@@ -89,8 +89,9 @@ its row in signoff/pending.
      - HD3 and HD2 at -60 dBc with the other terms give 56.8 dB, not 58 dB.
      - Moderate
      - HD3 and HD2 targets of -62 dBc.
-     - sndr_typical (stretch); the model is not built yet and its rows are
-       in signoff/pending
+     - model bench, rows sndr and sndr_typical (stretch) at every corner,
+       hd2_mismatch (stretch, five samples), with hd2_dbc and hd3_dbc
+       printed
    * - DR-10
      - Eight narrow units per resistor give 2.7% at 3 sigma on the range
        ratio alone.
@@ -130,8 +131,9 @@ its row in signoff/pending.
      - Serious
      - The drawn cells get their layout keys in the sign-off configuration
        and a configuration of kind analog each, with one locked row.
-     - Not built yet. The layouts of dunlin_tune and dunlin_ring and their
-       configurations stand in signoff/pending.
+     - Layout keys of dunlin_tune and dunlin_ring in the sign-off
+       configuration, the configurations dunlin_tune and dunlin_ring with
+       rows hd3 and ring_span, and the planted layout faults
    * - DR-15
      - In range H the input moves the current into vt by only 1.8 V/a,
        12 uA at 150 kohm, while the ring was billed at 15 uA at mid-scale.
@@ -148,8 +150,8 @@ its row in signoff/pending.
      - Serious
      - Supply-independent bias current whose temperature slope opposes the
        ring's, with the follower of vt cancelling most of the shunt.
-     - vtof at slow_cold and fast_hot, ``make drift``. HD3 misses at the
-       ff, 1.62 V crossings and stands in signoff/pending.
+     - vtof at slow_cold and fast_hot, ``make drift``, and the crossings
+       after DR-24 (Crossings)
    * - DR-17
      - A shunt at vt moves f(0) and barely the span, while the span spreads
        2.9 times between slow_cold and fast_hot against the 2.25 that the
@@ -212,8 +214,8 @@ already one of the findings above when the blocks were designed.
    * - 2
      - The rows bound after extraction are judged on the schematic alone.
      - DR-14
-     - Not built yet. The layouts and their configurations are listed in
-       signoff/pending.
+     - Fixed. The drawn cells have their layout keys and a configuration
+       of kind analog each (DR-14).
    * - 3
      - The input cannot supply the current that the planned span needs at
        a of 150 kohm.

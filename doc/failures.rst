@@ -28,3 +28,8 @@ The entries are kept by block, in the order in which they were met.
 ============================
 
 .. include:: failures.d/conv.rst
+
+5. Model, logic and flow
+========================
+
+.. include:: failures.d/model.rst

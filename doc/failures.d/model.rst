@@ -1,0 +1,52 @@
+Free ring's operating point is a latched state
+   An operating point of one half at 0.9 V, meant to give the stages' trip
+   point for the noise analysis, put o_k and ob_k together at 0.09 V on the
+   even stages and 0.57 V on the odd ones. Those latched states are DC
+   solutions of the ring, and the symmetric trip point is only one more,
+   which the Newton iteration did not find. The noise deck now holds vt and
+   the ring's supply at the running vt of the transient, ties the sixteen
+   ring nodes to one swept source and takes the trip point where that
+   source carries no current (0.37 V at typical). Shown by a scratch
+   operating point of the half at typical.
+
+Resistor noise check against the wrong floor
+   The first noise run failed its own check that the tuning network's
+   resistors make noise, because they carried 0.8% of the current noise at
+   vt at 1 MHz against a floor of 5%. The resistors were not silent. They
+   gave 0.64 pA per root hertz, which is 4kT times the network's conductance,
+   while the bias cell's mirrors (xmp3 and xmp7, through mirror ratios of
+   7.2 and 5.5) gave most of the 8.0 pA per root hertz. The check now
+   compares the resistors' thermal noise with 4kT times the input path's
+   conductance to vt, and the first runs gave ratios of 3.0 to 3.5. Shown by
+   scratch noise runs at typical with 0.9 V in and code 0.
+
+Model bench over its budget with mismatched halves
+   A mismatch sample simulates both halves in one deck, and with nine levels
+   and windows sized for a 3 MHz f(0) it took 394 to 421 CPU seconds against
+   6 minutes. The windows now follow half the code's own f(0) from the
+   search, and seven cosine levels feed the fourth-order fit, whose worst
+   residual stays under 0.07% of the span. A sample then took 220 to
+   266 s, and a corner, with one half, 116 to 130 s. Shown by
+   ``signoff sim signoff/dunlin.toml model --corner typical`` with its five
+   samples, run with both versions.
+
+Decimator setup failure with the kit's adders
+   The first routed decimator missed setup by 0.94 ns at the slow corner on
+   the path from qp through the mark count to count.d. Synthesis had mapped
+   the adders onto the kit's full-adder cells, which take about 1 ns a stage
+   at ss, -40 C, 1.60 V. With ADDER_MAP_FILE left empty, abc builds the
+   adders from gates and the routed slack is 0.88 ns. Shown by the flow
+   bench.
+
+HD2 with mismatched halves
+   Under mismatch the halves' f(0) spreads from 6.5 to 13.8 MHz at typical
+   and from 6.3 to 14.5 MHz at fast_hot, so each half works on another part
+   of the ring's curve and the second-order terms no longer cancel in the
+   difference. HD2 reached -54.2 dBc in one of five samples at typical,
+   against the -55 dBc stretch row, and in five samples at fast_hot, run
+   outside sign-off, -45.8 to -55.6 dBc with SNDR from 45.3 to 53.8 dB.
+   Only the bias current sets f(0) at 0 V, so the spread points at the bias
+   cell, but the cause was not isolated further and no fix was made. The
+   stretch row stays printed as missed, and the datasheet gives the
+   samples. Shown by ``signoff sim signoff/dunlin.toml model`` at typical
+   and at fast_hot, five samples each.
