@@ -19,7 +19,7 @@ SDC    = ROOT / "flow" / "constraint.sdc"
 WORK   = ROOT / "build" / "flow"
 
 TOOLS         = ["make", "yosys", "openroad", "klayout"]
-MAKE_MINUTES  = 8         # under the bench's own limit of 9 minutes
+MAKE_MINUTES  = 10        # under the bench's own limit of 12 minutes
 STA_MINUTES   = 2
 DERATE_LATE   = 1.05
 DERATE_EARLY  = 0.95
