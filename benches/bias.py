@@ -3,15 +3,13 @@
 # bias.py  bias feedback at vt and the reference loop
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from dunlin import measure, spice, trim
+from dunlin import bench, measure, spice, trim
 
 FULL_SCALE = {"H": 1.8, "L": 0.9}
 CODES      = (0, 1, 2, 3)
@@ -330,19 +328,6 @@ def run(folder, header, netlist, vdd):
     return figures
 
 
-def main():
-    try:
-        figures = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                      os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
-    except (BiasError, measure.MeasureError, spice.SpiceError) as error:
-        print(f"bias: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"bias: ngspice CPU time {cpu:.0f} s", file=sys.stderr)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.main("bias", lambda corner: run(corner.folder, corner.header, corner.netlist, corner.vdd),
+                        (BiasError,)))

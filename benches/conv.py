@@ -3,14 +3,13 @@
 # conv.py  whole-converter conversion of five DC levels
 # ----------------------------------------------------------------------------
 
-import os
 import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from dunlin import measure, model, spice, trim
+from dunlin import bench, measure, model, spice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -447,23 +446,6 @@ def run(folder, header, netlist, vdd, search=None):
     return figures
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        figures = run(folder, header, netlist, vdd)
-    except (ConversionError, model.ModelError, trim.TrimError, measure.MeasureError,
-            spice.SpiceError) as error:
-        print(f"conv: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"conv: {cpu_minutes():.1f} CPU minutes", file=sys.stderr)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.main("conv", lambda corner: run(corner.folder, corner.header, corner.netlist, corner.vdd),
+                        (ConversionError, model.ModelError)))

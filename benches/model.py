@@ -3,14 +3,12 @@
 # model.py  V-to-f fit, jitter estimate and the model's spectrum
 # ----------------------------------------------------------------------------
 
-import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from dunlin import jitter, measure, model, spectrum, spice, trim
+from dunlin import bench, jitter, measure, model, spectrum, trim
 
 FULL_SCALE  = 1.8
 COMMON_MODE = 0.9
@@ -101,22 +99,7 @@ def run(folder, header, netlist, vdd, temp, seed):
     return figures
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                      float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
-                      os.environ.get("SIGNOFF_SEED", ""))
-    except (ModelBenchError, model.ModelError, jitter.JitterError, trim.TrimError,
-            measure.MeasureError, spice.SpiceError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"model: CPU time {cpu:.0f} s", file=sys.stderr)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.main("model", lambda corner: run(corner.folder, corner.header, corner.netlist,
+                                                    corner.vdd, corner.temp, corner.seed),
+                        (ModelBenchError, model.ModelError, jitter.JitterError)))

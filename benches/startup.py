@@ -3,14 +3,12 @@
 # startup.py  ring and bias start-up of one half
 # ----------------------------------------------------------------------------
 
-import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from dunlin import measure, spice, trim
+from dunlin import bench, measure, spice, trim
 
 
 # ----------------------------------------------------------------------------
@@ -68,7 +66,7 @@ def case_deck(header, netlist, vdd, code, start, vin, stop, raw):
         f"rclk clk_source clk {CLOCK_OHM}",
         "",
         "* static pins, range H, searched code",
-        f"vrange range_source 0 0",
+        "vrange range_source 0 0",
         f"rrange range_source range_l {STATIC_OHM}",
         f"vtrim1 trim1_source 0 {supply if trim1 else 0}",
         f"rtrim1 trim1_source trim1 {STATIC_OHM}",
@@ -136,20 +134,6 @@ def run(folder, header, netlist, vdd):
     return {"time_ns": times[worst] * 1e9, "trim_code": code}
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                      float(os.environ["SIGNOFF_VDD"]))
-    except (StartupError, trim.TrimError, measure.MeasureError, spice.SpiceError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"startup: ngspice CPU time {cpu:.0f} s", file=sys.stderr)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.main("startup", lambda corner: run(corner.folder, corner.header, corner.netlist, corner.vdd),
+                        (StartupError,)))

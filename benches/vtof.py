@@ -3,14 +3,12 @@
 # vtof.py  static V-to-f of one half, range H
 # ----------------------------------------------------------------------------
 
-import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from dunlin import measure, spice, trim
+from dunlin import bench, measure, trim
 
 FULL_SCALE = 1.8
 LEVELS     = 9
@@ -85,20 +83,6 @@ def run(folder, header, netlist, vdd):
     return figures
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                      float(os.environ["SIGNOFF_VDD"]))
-    except (VtofError, trim.TrimError, measure.MeasureError, spice.SpiceError) as error:
-        print(f"vtof: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"vtof: ngspice CPU time {cpu:.0f} s", file=sys.stderr)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.main("vtof", lambda corner: run(corner.folder, corner.header, corner.netlist, corner.vdd),
+                        (VtofError,)))
