@@ -298,3 +298,46 @@ table gives each finding in the same form as section 1.
        spread by 3.0 to 5.6 points, largest at 0 V on stages 1 and 2 next
        to the leak. The spread is printed and bounded by no row.
      - vtof bench, row start_leak and figure duty_spread_pct, every corner
+
+4. Findings of the model
+========================
+
+The model bench gave the converter its first dynamic figures, and two of
+them differ from what the plan's budgets assumed. Neither misses a locked
+row. The table gives each in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M-1
+     - The plan budgets ring jitter and resistor noise under -80 dB. At
+       typical the current noise into vt is 8.0 pA per root hertz, mostly
+       from the bias cell's mirrors, against 0.64 from the network's
+       resistors, which gives 20.8 ps of jitter a transition and limits
+       SNDR near 60 dB.
+     - Moderate
+     - None needed for the rows. SNDR is 59.0 dB to 59.8 dB at the three
+       corners against 50 dB, and 58 dB at typical still holds. The noise
+       estimate and its parts are printed, and the datasheet says that the
+       bias cell dominates.
+     - model bench, rows sndr and sndr_typical, figures jitter_ps_rms,
+       jitter_network_ps and network_pa_rthz
+   * - M-2
+     - With mismatched halves the halves' f(0) spreads over about 7 MHz and
+       their second-order terms no longer cancel. HD2 reaches -54.2 dBc in
+       one of five typical samples, and in five samples at fast_hot, run
+       outside sign-off, -45.8 dBc with SNDR down to 45.3 dB.
+     - Serious
+     - Open. The ring's standing current at 0 V is the difference of the
+       bias cell's 29 uA and the network's 25 uA at vt, so one standard
+       deviation of the bias current (4.1%) moves f(0) by about a quarter
+       (Failures, section 5). No row bounds SNDR under mismatch, and the
+       stretch row hd2_mismatch stays printed as missed.
+     - model bench, row hd2_mismatch (stretch, five samples), and
+       signoff/pending

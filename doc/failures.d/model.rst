@@ -45,8 +45,15 @@ HD2 with mismatched halves
    difference. HD2 reached -54.2 dBc in one of five samples at typical,
    against the -55 dBc stretch row, and in five samples at fast_hot, run
    outside sign-off, -45.8 to -55.6 dBc with SNDR from 45.3 to 53.8 dB.
-   Only the bias current sets f(0) at 0 V, so the spread points at the bias
-   cell, but the cause was not isolated further and no fix was made. The
-   stretch row stays printed as missed, and the datasheet gives the
-   samples. Shown by ``signoff sim signoff/dunlin.toml model`` at typical
-   and at fast_hot, five samples each.
+   With vt held at 1.03 V and 0 V in, the tuning network sank 24.8 uA in
+   every typical sample, within 0.2%, while the bias cell's current spread
+   from 27.5 to 32.1 uA, a standard deviation of 4.1% over ten draws. The
+   ring's standing current at 0 V is their difference, about 4.6 uA, so one
+   standard deviation of the bias current moves f(0) by about a quarter. No
+   fix was made. The levers are the bias cell's matching (device area) and
+   a smaller share of the network's current at vt, and either changes the
+   drift and trim window. The stretch row stays printed as missed, and the
+   datasheet gives the samples. Shown by
+   ``signoff sim signoff/dunlin.toml model`` at typical and at fast_hot,
+   five samples each, and by scratch operating points of two tuning networks
+   and bias cells at a held vt with the typical samples' headers.

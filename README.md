@@ -80,11 +80,11 @@ The figures below come from the last whole run of CI (bash .ci/run in a fresh cl
 | dunlin_ring: ring_span | slow_cold | 23.08 | MHz | at least 20 | extracted | met |
 <!-- end of results -->
 
-Rows named dunlin_tune and dunlin_ring come from the drawn cells' own configurations, where that cell is extracted. In signoff/dunlin.toml the vtof, ranges, startup, bias and conv benches simulate the drawn tuning network and ring from their extracted netlists and every other block from its schematic, and signoff labels such a figure schematic, as the table does. The latch bench holds no drawn cell. Crossings outside the three corners are in doc/crossings.rst.
+Rows named dunlin_tune and dunlin_ring come from the drawn cells' own configurations, where that cell is extracted. In signoff/dunlin.toml the vtof, ranges, startup, bias, model and conv benches simulate the drawn tuning network and ring from their extracted netlists and every other block from its schematic, which the table's source column says. The latch bench holds no drawn cell. Model figures come from the real-number model with polynomials fitted at the corner, and the logic and flow figures from the register-transfer code and the routed decimator. Crossings outside the three corners are in doc/crossings.rst.
 
 ## 2. Use
 
-The project needs ngspice, KLayout's Python module (klayout, installed from requirements.txt), Magic and Netgen, and `signoff`, the sign-off command installed on the design machines, which runs the benches at every corner, checks the drawn cells' DRC and LVS, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and such a run is not signed off. Python scripts need numpy, and the tests pytest.
+The project needs ngspice, KLayout's Python module (klayout, installed from requirements.txt), Magic and Netgen, Icarus Verilog for the model and the logic bench, Yosys and OpenROAD with the stock flow in $FLOW_HOME for the decimator, and `signoff`, the sign-off command installed on the design machines, which runs the benches at every corner, checks the drawn cells' DRC and LVS, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and such a run is not signed off. Python scripts need numpy, the tests pytest, and the datasheet's plots matplotlib and pillow.
 
 The typical-corner conversion runs the whole ADC on transistors and prints the five mean counts:
 
@@ -108,6 +108,7 @@ The following sweeps run outside CI and write their records to doc/.
 | `make crossings` | vtof, ranges and startup at ss 1.98 V 125 C, ff 1.62 V at -40 C and 125 C, tt with passives high and low | doc/crossings.rst |
 | `make startup-mismatch` | startup on 5 fixed mismatch samples at typical and slow_cold | doc/startup_mismatch.rst |
 | `make kickback` | slow_cold ring with its latches clocked and held | doc/kickback.rst |
+| `make plots` | the datasheet's V-to-f and spectrum plots from the last sign-off run | doc/img/ |
 
 doc/runtimes.rst gives the CPU time of every bench and the wall time of CI.
 
@@ -126,18 +127,25 @@ One half's dunlin_tune and dunlin_ring are drawn by the klayout.db scripts in la
 ![dunlin_tune](doc/img/dunlin_tune.png)
 ![dunlin_ring](doc/img/dunlin_ring.png)
 
-## 5. Files
+## 5. Model and back-end
+
+The real-number model cells/dunlin_model.sv accumulates each ring's phase from a fourth-order V-to-f polynomial of its half, adds an independent timing error at every stage transition, and marks the stages as the FDC cells do. The model bench fits the polynomials on the reduced deck at each corner with the searched code (both halves in a mismatch sample), estimates the jitter from .noise on one stage at its trip point and from the current noise at vt, and drives the model with a coherent -1 dBFS tone at 149.5 kHz, whose difference stream gives sndr_db, hd2_dbc and hd3_dbc. ngspice devices are silent in a transient, so the jitter term is an estimate. conv fits its own polynomial at its corner and prints model_error_pct, the model against the transistors' mean counts in percent of full scale.
+
+cells/dunlin_count.sv registers the difference of the halves' mark counts, and cells/dunlin_sinc3.sv decimates it by 50 (22-bit output, valid strobe, synchronous reset); cells/dunlin_backend.sv joins the two. The logic bench runs a self-checking Icarus testbench around the model with a reset test, and the flow bench takes count and sinc3 through the stock OpenROAD flow for sky130hd (flow/, build under build/flow/) and times the routed block at the slow and fast corners with a 5% derate. doc/datasheet.rst gives every figure with its source.
+
+## 6. Files
 
 The project is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a file: leaf blocks and the levels above |
+| cells/ | one subcircuit a file: leaf blocks and the levels above, and the SystemVerilog model, count, sinc3 and back-end top |
+| flow/ | the stock OpenROAD flow's configuration and constraints of the back-end |
 | layout/ | klayout.db drawing scripts of the drawn cells, and the kit's layer table |
-| benches/ | ngspice decks and command benches, one a figure group |
-| dunlin/ | measurement code: ngspice runs, frequency, duty cycle, counts, harmonics, SNDR, trim search |
+| benches/ | ngspice decks, Icarus testbenches and command benches, one a figure group |
+| dunlin/ | measurement code: ngspice runs, frequency, duty cycle, counts, harmonics, SNDR, trim search, jitter estimate, model runs |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
 | sweeps/ | the configuration of the crossing corners, used by `make crossings` only |
-| scripts/ | the sweeps' drivers and the results table |
+| scripts/ | the sweeps' drivers, the results tables and the datasheet's plots |
 | tests/ | tests of the measurement code with inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | design review, failures met, drift, crossings, run times, images |
+| doc/ | datasheet, design review, failures met, drift, crossings, run times, images |
