@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/dunlin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout signoff conv drift crossings kickback startup-mismatch plots
+.PHONY: check test layout signoff conv drift crossings kickback finesweep startup-mismatch plots
 
 # what CI runs
 check: test layout signoff
@@ -30,12 +30,18 @@ test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
 # Every configuration, whole and side by side, then the open items. The drawn
-# cells' runs are short and fill the cores that conv leaves idle.
+# cells' runs are short and fill the cores that conv leaves idle. signoff
+# shares its cores evenly among a configuration's planted faults, and the
+# conv fault needs one core a corner to run in one wave, so it gets nine at
+# least.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 9 ? n : 9 )))
+
 signoff:
 	@mkdir -p build/logs
 	@pids=""; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	    signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
 	done; \
 	status=0; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
@@ -63,6 +69,11 @@ crossings:
 kickback:
 	signoff sim $(CONFIG) kickback --corner slow_cold
 	PYTHONPATH=. $(PYTHON) scripts/kickback.py
+
+# fine input sweep around clock ratios at slow_cold, into doc/finesweep.rst
+finesweep:
+	signoff sim $(CONFIG) finesweep --corner slow_cold
+	PYTHONPATH=. $(PYTHON) scripts/finesweep.py
 
 # start-up of fixed mismatch samples at typical and slow_cold
 MISMATCH_CORNERS ?= typical slow_cold

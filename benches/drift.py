@@ -3,12 +3,10 @@
 # drift.py  V-to-f of every trim code at one supply and temperature
 # ----------------------------------------------------------------------------
 
-import os
-import resource
 import sys
 from pathlib import Path
 
-from dunlin import measure, spice, trim
+from dunlin import bench, measure, trim
 
 FULL_SCALE = 1.8
 LEVELS     = 5
@@ -30,20 +28,6 @@ def run(folder, header, netlist, vdd, temp):
     return figures
 
 
-def main():
-    try:
-        figures = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                      os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
-                      float(os.environ["SIGNOFF_TEMP"]))
-    except (trim.TrimError, measure.MeasureError, spice.SpiceError) as error:
-        print(f"drift: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"drift: ngspice CPU time {cpu:.0f} s", file=sys.stderr)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.main("drift", lambda corner: run(corner.folder, corner.header, corner.netlist, corner.vdd,
+                                                    corner.temp)))

@@ -3,14 +3,12 @@
 # kickback.py  ring frequency shift from latch kickback
 # ----------------------------------------------------------------------------
 
-import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from dunlin import measure, spice, trim
+from dunlin import bench, measure, spice, trim
 
 LEVELS      = 9           # cosine-spaced set of the V-to-f bench
 LOWEST      = 3
@@ -90,20 +88,5 @@ def run(folder, header, netlist, vdd):
     return figures
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                      float(os.environ["SIGNOFF_VDD"]))
-    except (trim.TrimError, measure.MeasureError, spice.SpiceError) as error:
-        print(f"kickback: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"kickback: ngspice CPU time {cpu:.0f} s", file=sys.stderr)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.main("kickback", lambda corner: run(corner.folder, corner.header, corner.netlist, corner.vdd)))

@@ -113,8 +113,12 @@ its row in signoff/pending.
      - Moderate
      - Kickback budgeted as a charge, under 2% of the node's transition
        charge.
-     - latch bench prints kickback_fc, and ``make kickback`` compares the
-       ring clocked and unclocked at slow_cold (Latch kickback on the ring)
+     - latch bench prints kickback_fc, ``make kickback`` compares the ring
+       clocked and unclocked at slow_cold (Clock kickback), and
+       ``make finesweep`` steps the input finely around 16 f = 1.5 and
+       2 f_clk against the model (Fine input sweep). A scratch 60 us hold
+       showed a lock at 2 f_clk of about 1 kHz, under 5e-5 of full scale
+       (Failures, section 3).
    * - DR-13
      - The slow_cold search picks its code at 1.62 V, and a crossing at
        1.98 V may search again and pick another, so no run shows one code

@@ -9,8 +9,8 @@ Clock kickback
 1. Measurement
 ==============
 
-The slow_cold ring runs slowest, so its latches' kickback is the largest
-share of a node's transition charge there. The reduced V-to-f deck is run at
+The slow_cold ring runs slowest, so there 16 f reaches down to the lowest
+ratios of the clock frequency. The reduced V-to-f deck is run at
 slow_cold with its searched code (0) at the three
 lowest of the nine cosine-spaced levels, once with the 100 MHz clock through
 its source resistance and once with the clock held high. With the clock held
@@ -39,28 +39,28 @@ slow_cold kickback of 0.004 fC as a share of that charge.
      - Node charge (fC)
      - Kickback share (%)
    * - 0.000
-     - 5.68266
-     - 5.68278
-     - -20.8
-     - -0.118
-     - 22.6
-     - 0.018
+     - 8.06782
+     - 8.06819
+     - -45.8
+     - -0.370
+     - 28.0
+     - 0.014
    * - 0.069
-     - 6.82444
-     - 6.82426
-     - +25.1
-     - +0.172
-     - 22.8
-     - 0.018
+     - 9.00669
+     - 9.00706
+     - -40.9
+     - -0.368
+     - 28.2
+     - 0.014
    * - 0.264
-     - 10.07020
-     - 10.07050
-     - -37.2
-     - -0.375
-     - 23.3
-     - 0.017
+     - 11.65550
+     - 11.65560
+     - -0.4
+     - -0.005
+     - 28.8
+     - 0.014
 
-The worst shift is -37.2 ppm (-0.375 kHz), well under
+The worst shift is -45.8 ppm (-0.370 kHz), well under
 the static resolution of the HD3 row, 1e-3 of the 20 MHz span at slow_cold
-(20 kHz). The largest kickback share, 0.018%, stays under the
+(20 kHz). The largest kickback share, 0.014%, stays under the
 2% budget of the sampling latch.

@@ -36,12 +36,12 @@ def corner():
     )
 
 
-def main(name, run, errors=()):
+def main(name, run, errors=(), digits=6):
     """Run a bench on sign-off's corner and print its figures.
 
     run takes the Corner and returns a dict of figures, printed as
-    'name = value'. An exception of errors or ERRORS fails the bench with
-    its message on stderr and no figure.
+    'name = value' to the given significant digits. An exception of errors
+    or ERRORS fails the bench with its message on stderr and no figure.
     """
     try:
         figures = run(corner())
@@ -49,7 +49,7 @@ def main(name, run, errors=()):
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
+        print(f"{figure} = {value:.{digits}g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"{name}: ngspice CPU time {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)
     return 0

@@ -63,8 +63,8 @@ Clock kickback
 1. Measurement
 ==============
 
-The slow_cold ring runs slowest, so its latches' kickback is the largest
-share of a node's transition charge there. The reduced V-to-f deck is run at
+The slow_cold ring runs slowest, so there 16 f reaches down to the lowest
+ratios of the clock frequency. The reduced V-to-f deck is run at
 slow_cold with its searched code ({int(figures['trim_code'])}) at the three
 lowest of the nine cosine-spaced levels, once with the 100 MHz clock through
 its source resistance and once with the clock held high. With the clock held

@@ -89,3 +89,21 @@ Triangle check showed an aperture that depended on direction
    0.7 V.
 :Run: Scratch check of one dunlin_fdc at slow_cold, 12.5 MHz sine through
    1 Mohm, 4.1 us.
+
+Ring locked to the clock at 16 f = 2 f_clk
+------------------------------------------
+
+:Symptom: At slow_cold with code 0, an input held at 0.320546 V for 60 us
+   with the clock running settled on 12.500000 MHz within 15 Hz from 14 us
+   on, where the ring with the clock held runs about 0.9 kHz higher, and the
+   spread between the eight stages fell from about 30 Hz to 3 Hz.
+:Cause: The latches' kickback, in step with the clock, pulls the ring onto
+   the ratio, which is the failing case of DR-12. The lock's width was not
+   measured and is about 1 kHz or more.
+:Fix: None. A lock of a few kilohertz holds the ring within half of it of
+   its own frequency, which moves the mean count by under
+   16 x 2.5 kHz / 100 MHz, 4e-4 count or 5e-5 of the slow_cold full scale.
+   ``make finesweep`` steps the input every 1.9 us, too fast for such a lock
+   to form, so it shows none.
+:Run: Scratch 60 us transient of the reduced deck at slow_cold, and
+   ``make finesweep``.

@@ -108,6 +108,7 @@ The following sweeps run outside CI and write their records to doc/.
 | `make crossings` | vtof, ranges and startup at ss 1.98 V 125 C, ff 1.62 V at -40 C and 125 C, tt with passives high and low | doc/crossings.rst |
 | `make startup-mismatch` | startup on 5 fixed mismatch samples at typical and slow_cold | doc/startup_mismatch.rst |
 | `make kickback` | slow_cold ring with its latches clocked and held | doc/kickback.rst |
+| `make finesweep` | slow_cold ring in fine input steps around 16 f = 1.5 and 2 f_clk, against the model | doc/finesweep.rst |
 | `make plots` | the datasheet's V-to-f and spectrum plots from the last sign-off run | doc/img/ |
 
 doc/runtimes.rst gives the CPU time of every bench and the wall time of CI.
