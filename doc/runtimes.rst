@@ -10,13 +10,13 @@ Run times
 =====================
 
 The figures below come from the last whole run of CI (``bash .ci/run`` in a
-fresh clone with an empty HOME and CI=true, commit 598114b, eight cores of
-the development machine). It exited 0 after 1102 s, 18.4 minutes of wall
+fresh clone with an empty HOME and CI=true, commit e39515c, eight cores of
+the development machine). It exited 0 after 1832 s, 30.5 minutes of wall
 time, against 40 minutes at most on this machine and CI's 120 minutes on
 machines of this kind, which can run ngspice up to three times slower. Every
-ngspice run uses one thread. conv, vtof, startup and bias print their own CPU
-time. ranges and latch print none, so their column gives the wall time of
-each run from its log files, with up to eight runs sharing the machine.
+ngspice run uses one thread. The command benches print their own CPU time.
+ranges, latch and flow print none, so their column gives the wall time of
+each run from its files, with up to nine runs sharing the machine.
 
 The following table gives each bench's time at each corner, its budget from
 the plan's run-time table, and the time limit that the configuration sets.
@@ -38,74 +38,95 @@ Every limit is at least three times the longest time measured.
      - 0.5 min
      - 0.5 min
      - 1 min
-     -
+     - 
      - two transients at one code each
-   * - conv, search included
-     - 12.6 min
-     - 12.9 min
-     - 10.9 min
+   * - conv, search and fit included
+     - 831 s
+     - 824 s
+     - 697 s
      - 15 min
-     - 45 min
-     -
+     - 48 min
+     - the polynomial fit takes about 1 minute
+   * - model, search included
+     - 102 s
+     - 102 s
+     - 116 s
+     - 6 min
+     - 14 min
+     - five mismatch samples at typical took 189 s to 222 s each
    * - vtof, search included
-     - 154 s
      - 141 s
-     - 157 s
+     - 134 s
+     - 147 s
      - 4 min
      - 8 min
-     -
+     - 
    * - ranges, wall
-     - 118 s
-     - 121 s
      - 125 s
+     - 124 s
+     - 130 s
      - 2.5 min
      - 6 min
-     - ten mismatch samples at typical ran beside them
+     - ten mismatch samples at typical took 121 s to 141 s each
    * - startup, search included
-     - 158 s
-     - 147 s
-     - 151 s
+     - 149 s
+     - 145 s
+     - 150 s
      - 4 min
      - 8 min
-     -
+     - 
    * - bias
      - 32 s
+     - 31 s
      - 34 s
-     - 34 s
-     -
+     - 
      - 10 min
-     - five mismatch samples at typical took 31 s to 32 s each
+     - five mismatch samples at typical took 31 s to 33 s each
    * - latch, wall
-     - 23 s
-     - 23 s
-     - 21 s
-     -
-     -
-     -
+     - 29 s
+     - 26 s
+     - 25 s
+     - 
+     - 
+     - 
+   * - logic, wall
+     - 1 s
+     - 
+     - 
+     - 
+     - 2 min
+     - no corners
+   * - flow, wall
+     - 140 s
+     - 
+     - 
+     - 
+     - 12 min
+     - no corners, two threads
    * - vtof of dunlin_tune.toml
-     - 128 s
-     - 121 s
-     - 128 s
+     - 139 s
+     - 130 s
+     - 139 s
      - 4 min
      - 8 min
-     -
+     - 
    * - vtof of dunlin_ring.toml
-     -
-     - 134 s
-     -
+     - 
+     - 128 s
+     - 
      - 4 min
      - 8 min
      - its row binds at slow_cold alone
 
-The spec group of signoff/dunlin.toml took 776 s of wall time, set by the
-three conv runs, and its planted fault 43 s. Each drawn cell's run, with DRC,
-LVS, extraction, its row and its fault, took a little over two minutes.
-Every bench at one corner printed one trim code, 0 at typical and slow_cold
-and 1 at fast_hot, in all three configurations.
-
-An earlier whole run (commit 4d6f9d6, 1164 s) showed the drawn tuning
-network's configuration searching other codes (Failures, section 2), which
-the run above no longer does.
+The spec group of signoff/dunlin.toml took 994 s of wall time, set by the
+three conv runs, and its three planted faults 822 s, set by the conv runs of
+fault_circuit_model. signoff shares its cores evenly among a
+configuration's faults, so the Makefile gives it nine cores at least, which
+runs that fault's three corners side by side. The run before this one
+(commit 825dddc) had eight, ran them two and then one, and took 2570 s with
+1478 s of faults. The drawn cells' configurations run beside it and took
+under four minutes each. Every bench at one corner printed one trim code, 0
+at typical and slow_cold and 1 at fast_hot, in all three configurations.
 
 2. Sweeps outside CI
 ====================
@@ -125,6 +146,12 @@ The following sweeps are make targets whose results are recorded in doc/.
    * - ``make crossings``
      - about 140 s a bench and crossing, 15 runs on six cores
      - Crossings
+   * - ``make kickback``
+     - 311 s
+     - Clock kickback
+   * - ``make finesweep``
+     - 1704 s, one run
+     - Fine input sweep
    * - ``make startup-mismatch``
      - 134 s to 162 s a sample
      - Start-up under mismatch

@@ -1,0 +1,626 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  Dunlin telemetry ADC datasheet
+.. ----------------------------------------------------------------------------
+
+=========================
+Dunlin telemetry ADC
+=========================
+
+1. Description
+==============
+
+Dunlin is an open-loop, VCO-based ADC on SKY130 for laser-bias,
+received-power and supply monitors. It converts a pseudo-differential input
+to 50 dB SNDR over a 500 kHz band from a 100 MHz clock. Each input drives one
+half. In each half the input reaches an eight-stage ring oscillator only
+through a res_high_po tuning network, which sets the ring's supply vt, and a
+bias cell feeds vt with a supply-independent current. Eight FDC cells sample
+the eight stages at every clock and mark each stage that toggled since the
+previous one. The count of marks in a half is c = 16 f_ring / f_clk, and the
+output is the difference d[n] = c_p - c_n of the two halves. The back-end
+sums the marks, subtracts the halves and decimates by 50 with a sinc3 filter
+to 2 MS/s.
+
+The block diagram below shows one half in full and the other in short.
+
+::
+
+   inp -[200R]-[dunlin_tune]-vt-[dunlin_ring]== o/ob x8 ==[dunlin_fdc x8]-- qp[7:0] --+
+                    |     ^ dunlin_bias, dunlin_start          ^                     |
+   range_l, trim1, trim0                  clk -[dunlin_clktree]+               [dunlin_count]
+                    |     v                                    v                     |
+   inn -[200R]-[dunlin_tune]-vt-[dunlin_ring]== o/ob x8 ==[dunlin_fdc x8]-- qn[7:0] --+
+                                                                                     |
+                                                           y[21:0], valid <--[dunlin_sinc3 /50]
+
+Quantization is first-order shaped, so the difference stream alone reaches
+about 71 dB in the band. The converter's accuracy rests on the V-to-f
+linearity of the halves, which the tuning network and the bias cell set,
+and on their match.
+
+2. Pins
+=======
+
+The analog macro dunlin_adc and the back-end dunlin_backend have the
+following pins. Static inputs are 1.8 V CMOS levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V
+   * - inp, inn
+     - analog in
+     - range H 0 V to 1.8 V, range L 0 V to 0.9 V, each behind a 200 ohm
+       source
+   * - clk
+     - in
+     - 100 MHz, 50% duty cycle
+   * - range_l
+     - in, static
+     - 1 selects range L
+   * - trim1, trim0
+     - in, static
+     - trim code, shared by both halves
+   * - qp0 to qp7, qn0 to qn7
+     - out
+     - stage toggle marks, valid from the rising clock edge plus
+       clock-to-output until the next rising edge
+   * - rst
+     - in (back-end)
+     - synchronous reset of count and sinc3
+   * - y[21:0]
+     - out (back-end)
+     - decimated output, two's complement, registered
+   * - valid
+     - out (back-end)
+     - one clock wide strobe with each new y, every 50 clocks
+
+3. Operating conditions
+=======================
+
+The figures of section 4 hold over the following conditions, which the
+three sign-off corners bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Parameter
+     - Minimum
+     - Maximum
+     - Corner at the limit
+   * - Supply vdd
+     - 1.62 V
+     - 1.98 V
+     - slow_cold, fast_hot
+   * - Temperature
+     - -40 C
+     - 125 C
+     - slow_cold, fast_hot
+   * - Process, resistors and capacitors
+     - ss, high
+     - ff, low
+     - slow_cold, fast_hot
+   * - Clock frequency
+     - 100 MHz
+     - 100 MHz
+     -
+   * - Input, range H
+     - 0 V
+     - 1.8 V
+     - overrange to 1.98 V stays monotonic
+   * - Source resistance at each input
+     - 200 ohm
+     - 200 ohm
+     -
+
+The corners are typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
+resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, resistors
+and capacitors low).
+
+4. Electrical characteristics
+=============================
+
+Each figure is labelled by its source. A model figure comes from the
+real-number model with polynomials fitted at the corner. A schematic figure
+comes from ngspice on the blocks' netlists with junction areas and estimated
+wire loads, where the drawn tuning network and ring are simulated from their
+extracted netlists (capacitance only). An extracted figure comes from a
+configuration of one drawn cell, with the other drawn cell extracted and the
+rest schematic. The logic's figures come from its register-transfer code in
+Icarus and from the routed decimator.
+
+.. characteristics: written by scripts/results.py
+
+The figures below come from the last whole run of CI (bash .ci/run in a fresh clone with an empty HOME, commit e39515c), one line per row of the specification
+and of the design's own bounds. The worst figure is the one nearest its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 12 12 10 16 18 10
+
+   * - Row
+     - Parameter
+     - Limit
+     - Typical
+     - Worst
+     - Worst at
+     - Source
+     - Status
+   * - conversion_typical
+     - Five DC levels at typical, least rise of mean difference count
+     - at least 0.5 count
+     - 1.7
+     - 1.7
+     - typical
+     - schematic, ring and tune extracted
+     - met
+   * - conversion
+     - Five DC levels, least rise of mean difference count
+     - at least 0.5 count
+     - 1.7
+     - 1.45
+     - slow_cold
+     - schematic, ring and tune extracted
+     - met
+   * - model_agreement
+     - Model against transistors, worst mean-count error per level
+     - at most 1.5 %FS
+     - 0.5673
+     - 0.5673
+     - typical
+     - schematic, ring and tune extracted
+     - met
+   * - power
+     - Power at mid-scale, both halves, FDC, clock tree and inputs
+     - at most 600 uW
+     - 455.1
+     - 455.1
+     - typical
+     - schematic, ring and tune extracted
+     - met
+   * - hd3
+     - Single-half static V-to-f HD3 at full scale, range H
+     - at most -52 dBc
+     - -68.03
+     - -61.62
+     - fast_hot
+     - schematic, ring and tune extracted
+     - met
+   * - ring_fmax
+     - Highest ring frequency over the input range
+     - at most 45 MHz
+     - 38.8
+     - 42.22
+     - fast_hot
+     - schematic, ring and tune extracted
+     - met
+   * - ring_span
+     - Ring frequency span over the whole input range
+     - at least 20 MHz
+     - not run
+     - 23.07
+     - slow_cold
+     - schematic, ring and tune extracted
+     - met
+   * - startup
+     - Ring start-up from rest and from its latched states
+     - at most 1000 ns
+     - 316.6
+     - 332.9
+     - fast_hot
+     - schematic, ring and tune extracted
+     - met
+   * - range_ratio
+     - Range H to range L full-scale ratio
+     - 1.94 to 2.06
+     - 1.985
+     - 1.985
+     - typical
+     - schematic, ring and tune extracted
+     - met
+   * - range_ratio_mismatch
+     - Range H to range L full-scale ratio, mismatch samples
+     - 1.94 to 2.06
+     - mean 1.987
+     - 1.983
+     - typical sample 6
+     - schematic, ring and tune extracted
+     - met
+   * - latch_resolve
+     - Sampling latch resolves 10 mV
+     - at most 3 ns
+     - not run
+     - 1.74
+     - slow_cold
+     - schematic
+     - met
+   * - sndr
+     - SNDR, -1 dBFS at 150 kHz in 500 kHz, range H
+     - at least 50 dB
+     - 59.79
+     - 58.96
+     - fast_hot
+     - model
+     - met
+   * - sndr_typical
+     - SNDR at typical, -1 dBFS at 150 kHz in 500 kHz
+     - at least 58 dB
+     - 59.79
+     - 59.79
+     - typical
+     - model
+     - met (stretch)
+   * - hd2_mismatch
+     - HD2 with mismatched halves
+     - at most -55 dBc
+     - mean -66.44
+     - -54.21
+     - typical sample 5
+     - model
+     - unmet (stretch)
+   * - logic_bench
+     - Self-checking bench around the model, failed checks
+     - at most 0
+     - 0
+     - 0
+     - typical
+     - RTL in Icarus
+     - met
+   * - logic_reset
+     - Reset test in Icarus, unknown output bits
+     - at most 0
+     - 0
+     - 0
+     - typical
+     - RTL in Icarus
+     - met
+   * - flow_setup
+     - Worst setup slack after routing, slow and fast corners
+     - at least 0 ns
+     - 0.882
+     - 0.882
+     - typical
+     - routed netlist
+     - met
+   * - flow_hold
+     - Worst hold slack after routing, slow and fast corners
+     - at least 0 ns
+     - 0.1425
+     - 0.1425
+     - typical
+     - routed netlist
+     - met
+   * - flow_violations
+     - Routing and DRC violations in the routed decimator
+     - at most 0
+     - 0
+     - 0
+     - typical
+     - routed netlist
+     - met
+   * - latch_kickback
+     - Latch kickback onto a ring node per clock
+     - at most 0.4 fC
+     - 0.0233
+     - 0.1067
+     - fast_hot
+     - schematic
+     - met
+   * - start_leak
+     - Start leak current against the ring current, at 0 V and 1.8 V
+     - at most 5 %
+     - 1.551
+     - 2.714
+     - slow_cold
+     - schematic, ring and tune extracted
+     - met
+   * - bias_conductance
+     - Least net conductance at vt over the network's own, every code and range
+     - at least 0.1
+     - 0.1813
+     - 0.1271
+     - fast_hot
+     - schematic, ring and tune extracted
+     - met
+   * - bias_conductance_mismatch
+     - Net conductance at vt over the network's own, mismatch samples
+     - at least 0.1
+     - mean 0.1814
+     - 0.123
+     - typical sample 2
+     - schematic, ring and tune extracted
+     - met
+   * - bias_hysteresis
+     - Ring frequency, ramp up against ramp down, share of the span
+     - at most 0.1 %
+     - 0.04213
+     - 0.04213
+     - typical
+     - schematic, ring and tune extracted
+     - met
+   * - bias_hysteresis_vt
+     - vt, ramp up against ramp down
+     - at most 500 uV
+     - 28.02
+     - 28.02
+     - typical
+     - schematic, ring and tune extracted
+     - met
+   * - bias_reference_margin
+     - Phase margin of the Vgs/R reference loop
+     - at least 60 deg
+     - 76.32
+     - 74.86
+     - slow_cold
+     - schematic, ring and tune extracted
+     - met
+   * - bias_follower_gain
+     - Peak return ratio of the follower loop at vt, ring left out
+     - at most 0.9
+     - 0.8379
+     - 0.8841
+     - fast_hot
+     - schematic, ring and tune extracted
+     - met
+   * - dunlin_tune: hd3
+     - Single-half static V-to-f HD3 at full scale, range H, drawn tuning network
+     - at most -52 dBc
+     - -64.58
+     - -62.79
+     - fast_hot
+     - extracted
+     - met
+   * - dunlin_ring: ring_span
+     - Ring frequency span over the whole input range, drawn ring
+     - at least 20 MHz
+     - not run
+     - 23.08
+     - slow_cold
+     - extracted
+     - met
+
+.. end of characteristics
+
+5. Trim
+=======
+
+The trim code sets the input's weight at vt, and so the span, while the
+range ratio and the conductance at vt stay exact at every code. The code is
+chosen once per part, at 27 C and 1.80 V, and held over supply and
+temperature. The procedure is as follows.
+
+1. Hold range_l low and the clock running.
+2. For each code from 0 to 3, apply 1.8 V to one input and read that half's
+   mean count c over at least 2000 clocks. Its ring frequency is
+   f = c f_clk / 16.
+3. Keep the codes with f(1.8 V) at or below 40.5 MHz. For these, lowest
+   first, apply 0 V and read f(0) in the same way.
+4. Take the lowest code whose span f(1.8 V) - f(0) is at least 22 MHz.
+
+The window's bounds come from the measured drift of frequency with
+temperature and supply, so that the chosen code holds ring_fmax at fast_hot
+and ring_span at slow_cold. Every bench runs the same search on its own
+corner's process models at 27 C and 1.80 V, and the searched code was 0 for
+the typical and slow processes and 1 for the fast one in every run. Mismatch
+samples of one process can choose another code, as parts will on a tester.
+
+6. V-to-f curves
+================
+
+The figure below gives the ring frequency of one half against its input at
+the three corners, with the searched code, as measured by the vtof bench
+(points) and as fitted by the model bench (lines).
+
+.. image:: img/vtof_corners.png
+
+7. Dynamic performance
+======================
+
+The model (cells/dunlin_model.sv) accumulates each ring's phase in units of
+stage transitions, 16 f(v) per second, with f(v) the fourth-order
+polynomial of its half, and samples the eight stages as the FDC cells do:
+the latch decides as the clock falls, two flip-flops hold this sample and the
+last, and their XOR marks a stage that toggled an odd number of times. A
+stage that toggles twice in a clock is not marked.
+
+ngspice devices are silent in a transient, so the model's jitter term is an
+estimate from .noise. One stage is held at its trip point with vt held at its
+running value, and the noise current into its output gives the stage's part
+as a charge over one transition time against the charging current. The noise
+current into vt, from the bias cell and the tuning network's resistors,
+referred to the input through the network's conductance and the curve's
+slope, gives the network's part. Each is taken as white at the level that
+carries its power over the band, and the model adds the sum as an
+independent timing error at every transition, so the ring's phase error is a
+random walk. The bench checks that the network's resistors make at least 4kT
+times the input path's conductance. The bias cell dominates the noise.
+
+The figure below gives the model's spectrum at typical for a -1 dBFS tone at
+149.5 kHz (49 cycles in 32768 clocks, coherent), range H.
+
+.. image:: img/model_spectrum.png
+
+The following table gives the model's figures at each corner from the run
+named in section 4. Full scale is the model's difference count at +1.8 V
+minus that at -1.8 V, with the searched code.
+
+.. model corners: written by scripts/results.py
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 12 12 14 14 10
+
+   * - Corner
+     - Code
+     - SNDR (dB)
+     - HD2 (dBc)
+     - HD3 (dBc)
+     - Jitter (ps rms)
+     - Noise at vt (pA/rtHz)
+     - Full scale (counts)
+   * - typical
+     - 0
+     - 59.8
+     - -90.4
+     - -68.8
+     - 20.8
+     - 8.04
+     - 8.813
+   * - slow_cold
+     - 0
+     - 59.6
+     - -89.0
+     - -73.9
+     - 26.1
+     - 7.60
+     - 7.375
+   * - fast_hot
+     - 1
+     - 59.0
+     - -85.0
+     - -71.7
+     - 22.5
+     - 8.68
+     - 9.685
+
+.. end of model corners
+
+The halves of a corner run are equal, so HD2 and the offset cancel there.
+With mismatched halves they do not. The next table gives the five typical
+samples of the same run, with the untrimmed offset, the difference count at
+zero differential input in percent of full scale. The trim sets the span and
+leaves the offset, which the system must remove.
+
+.. model samples: written by scripts/results.py
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 12 12 14 24
+
+   * - Sample
+     - Code
+     - SNDR (dB)
+     - HD2 (dBc)
+     - HD3 (dBc)
+     - Offset (% FS)
+     - f(0), P and N half (MHz)
+   * - sample 1
+     - 0
+     - 57.4
+     - -65.2
+     - -68.8
+     - -8.5
+     - 8.2 and 13.0
+   * - sample 2
+     - 1
+     - 59.5
+     - -91.7
+     - -68.4
+     - +9.4
+     - 13.8 and 9.1
+   * - sample 3
+     - 0
+     - 56.8
+     - -61.6
+     - -70.8
+     - -9.7
+     - 7.9 and 13.2
+   * - sample 4
+     - 1
+     - 56.7
+     - -59.5
+     - -70.0
+     - +11.2
+     - 13.1 and 7.6
+   * - sample 5
+     - 0
+     - 53.4
+     - -54.2
+     - -73.7
+     - +11.6
+     - 12.6 and 6.5
+
+.. end of model samples
+
+8. Decimator
+============
+
+dunlin_count registers the difference of the two halves' mark counts, a
+signed 5-bit word from -8 to 8. dunlin_sinc3 integrates it three times at
+the clock rate in 22-bit modular registers, samples the third integrator
+every 50 clocks and forms the three differences one clock apart, so that no
+path holds more than one adder. The gain is 50^3 = 125000, and y holds
+8 x 125000 at most. y and valid are registered, and the first strobe comes
+53 clocks after reset is released. Reset is synchronous and clears every
+register.
+
+9. Drawn core
+=============
+
+One half's dunlin_tune and dunlin_ring are drawn by the klayout.db scripts
+in layout/. The resistor units lie in one common-centroid row with a dummy
+at each end and the switches on the grounded side. The ring's stages sit in
+two mirrored rows, so o and ob runs have equal lengths, with the crossing at
+the loop end. Both cells are clean in DRC and match their schematics in LVS,
+and every figure of a bench that simulates them comes from their extracted
+netlists.
+
+.. image:: img/dunlin_tune.png
+
+.. image:: img/dunlin_ring.png
+
+10. Limitations
+===============
+
+Every row of the specification is met in the run named in section 4, apart
+from the stretch row below. The following are not met, not covered or only
+estimated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Item
+     - What holds
+   * - HD2 with mismatched halves (stretch)
+     - Missed in one of five typical samples, which gave -54.2 dBc
+       against -55 dBc (section 7). The ring's standing current at
+       0 V is the small difference of the bias cell's current and the
+       network's, so the bias cell's mismatch spreads f(0) between the
+       halves. No row bounds SNDR under mismatch. Five samples at fast_hot,
+       run outside sign-off, gave 45.3 dB to 53.8 dB.
+   * - Untrimmed offset
+     - Up to about 12% of full scale between the halves under mismatch
+       (section 7). The trim does not remove it.
+   * - Noise
+     - ngspice devices are silent in a transient, so no transistor run
+       shows noise. The jitter term is an estimate from .noise (section 7).
+   * - Clock pull at ratios
+     - A scratch 60 us hold at slow_cold showed the ring locked at
+       16 f = 2 f_clk over about 1 kHz, which moves the count by under
+       5e-5 of full scale. The fine input sweep's 1.9 us steps are too short
+       for such a lock to form (Fine input sweep).
+   * - Range L
+     - Covered by the ranges bench's full-scale ratio at every code. The
+       conversion and the model run range H only.
+   * - Drawn parts
+     - Only one half's tuning network and ring are drawn. The FDC cells,
+       bias cell, start leak and clock tree are schematics with estimated
+       wire loads, and the top cell is not drawn.
+   * - Routed decimator
+     - Timed and checked by the flow's own routing and antenna reports.
+       Its GDS was not run through the kit's DRC or LVS, because the flow's
+       LVS step fails as installed.
+   * - Stage duty cycles
+     - Spread by 3 to 6 points next to the start leak, printed by vtof and
+       bounded by no row.
+   * - Bias conductance under mismatch
+     - Held at 0.1 of the network's own at typical. At fast_hot, 20
+       scratch draws reached 0.082.

@@ -15,65 +15,82 @@ Counts per clock are c = 16 f_ring / f_clk in each half (0 to 8), and d[n] = c_p
 ## 1. Results
 
 <!-- results: written by scripts/results.py -->
-The figures below come from the last whole run of CI (bash .ci/run in a fresh clone with an empty HOME, commit 598114b). A row that is absent was not measured in that run and stands in signoff/pending.
+The figures below come from the last whole run of CI (bash .ci/run in a fresh clone with an empty HOME, commit e39515c). A row that is absent was not measured in that run and stands in signoff/pending.
 
 | Row | Corner | Figure | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|
-| conversion_typical | typical | 1.7 | count | at least 0.5 | schematic | met |
-| conversion | typical | 1.7 | count | at least 0.5 | schematic | met |
-| conversion | slow_cold | 1.45 | count | at least 0.5 | schematic | met |
-| conversion | fast_hot | 1.9 | count | at least 0.5 | schematic | met |
-| power | typical | 455.1 | uW | at most 600 | schematic | met |
-| hd3 | typical | -68.03 | dBc | at most -52 | schematic | met |
-| hd3 | slow_cold | -64.35 | dBc | at most -52 | schematic | met |
-| hd3 | fast_hot | -61.62 | dBc | at most -52 | schematic | met |
-| ring_fmax | typical | 38.8 | MHz | at most 45 | schematic | met |
-| ring_fmax | slow_cold | 31.14 | MHz | at most 45 | schematic | met |
-| ring_fmax | fast_hot | 42.22 | MHz | at most 45 | schematic | met |
-| ring_span | slow_cold | 23.07 | MHz | at least 20 | schematic | met |
-| startup | typical | 316.6 | ns | at most 1000 | schematic | met |
-| startup | slow_cold | 326.8 | ns | at most 1000 | schematic | met |
-| startup | fast_hot | 332.9 | ns | at most 1000 | schematic | met |
-| range_ratio | typical | 1.985 |  | 1.94 to 2.06 | schematic | met |
-| range_ratio | slow_cold | 1.987 |  | 1.94 to 2.06 | schematic | met |
-| range_ratio | fast_hot | 1.986 |  | 1.94 to 2.06 | schematic | met |
-| range_ratio_mismatch | typical sample 1 | 1.992 |  | 1.94 to 2.06 | schematic | met |
-| range_ratio_mismatch | typical sample 2 | 1.989 |  | 1.94 to 2.06 | schematic | met |
-| range_ratio_mismatch | typical sample 3 | 1.99 |  | 1.94 to 2.06 | schematic | met |
-| range_ratio_mismatch | typical sample 4 | 1.99 |  | 1.94 to 2.06 | schematic | met |
-| range_ratio_mismatch | typical sample 5 | 1.985 |  | 1.94 to 2.06 | schematic | met |
-| range_ratio_mismatch | typical sample 6 | 1.983 |  | 1.94 to 2.06 | schematic | met |
-| range_ratio_mismatch | typical sample 7 | 1.984 |  | 1.94 to 2.06 | schematic | met |
-| range_ratio_mismatch | typical sample 8 | 1.983 |  | 1.94 to 2.06 | schematic | met |
-| range_ratio_mismatch | typical sample 9 | 1.985 |  | 1.94 to 2.06 | schematic | met |
-| range_ratio_mismatch | typical sample 10 | 1.989 |  | 1.94 to 2.06 | schematic | met |
+| conversion_typical | typical | 1.7 | count | at least 0.5 | schematic, ring and tune extracted | met |
+| conversion | typical | 1.7 | count | at least 0.5 | schematic, ring and tune extracted | met |
+| conversion | slow_cold | 1.45 | count | at least 0.5 | schematic, ring and tune extracted | met |
+| conversion | fast_hot | 1.9 | count | at least 0.5 | schematic, ring and tune extracted | met |
+| model_agreement | typical | 0.5673 | %FS | at most 1.5 | schematic, ring and tune extracted | met |
+| model_agreement | slow_cold | 0.339 | %FS | at most 1.5 | schematic, ring and tune extracted | met |
+| model_agreement | fast_hot | 0.2581 | %FS | at most 1.5 | schematic, ring and tune extracted | met |
+| power | typical | 455.1 | uW | at most 600 | schematic, ring and tune extracted | met |
+| hd3 | typical | -68.03 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| hd3 | slow_cold | -64.35 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| hd3 | fast_hot | -61.62 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| ring_fmax | typical | 38.8 | MHz | at most 45 | schematic, ring and tune extracted | met |
+| ring_fmax | slow_cold | 31.14 | MHz | at most 45 | schematic, ring and tune extracted | met |
+| ring_fmax | fast_hot | 42.22 | MHz | at most 45 | schematic, ring and tune extracted | met |
+| ring_span | slow_cold | 23.07 | MHz | at least 20 | schematic, ring and tune extracted | met |
+| startup | typical | 316.6 | ns | at most 1000 | schematic, ring and tune extracted | met |
+| startup | slow_cold | 326.8 | ns | at most 1000 | schematic, ring and tune extracted | met |
+| startup | fast_hot | 332.9 | ns | at most 1000 | schematic, ring and tune extracted | met |
+| range_ratio | typical | 1.985 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio | slow_cold | 1.987 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio | fast_hot | 1.986 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 1 | 1.992 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 2 | 1.989 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 3 | 1.99 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 4 | 1.99 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 5 | 1.985 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 6 | 1.983 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 7 | 1.984 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 8 | 1.983 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 9 | 1.985 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 10 | 1.989 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
 | latch_resolve | slow_cold | 1.74 | ns | at most 3 | schematic | met |
+| sndr | typical | 59.79 | dB | at least 50 | model | met |
+| sndr | slow_cold | 59.59 | dB | at least 50 | model | met |
+| sndr | fast_hot | 58.96 | dB | at least 50 | model | met |
+| sndr_typical | typical | 59.79 | dB | at least 58 | model | met (stretch) |
+| hd2_mismatch | typical sample 1 | -65.2 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 2 | -91.73 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 3 | -61.56 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 4 | -59.53 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 5 | -54.21 | dBc | at most -55 | model | unmet (stretch) |
+| logic_bench | typical | 0 |  | at most 0 | RTL in Icarus | met |
+| logic_reset | typical | 0 |  | at most 0 | RTL in Icarus | met |
+| flow_setup | typical | 0.882 | ns | at least 0 | routed netlist | met |
+| flow_hold | typical | 0.1425 | ns | at least 0 | routed netlist | met |
+| flow_violations | typical | 0 |  | at most 0 | routed netlist | met |
 | latch_kickback | typical | 0.0233 | fC | at most 0.4 | schematic | met |
 | latch_kickback | slow_cold | 0.004397 | fC | at most 0.4 | schematic | met |
 | latch_kickback | fast_hot | 0.1067 | fC | at most 0.4 | schematic | met |
-| start_leak | typical | 1.551 | % | at most 5 | schematic | met |
-| start_leak | slow_cold | 2.714 | % | at most 5 | schematic | met |
-| start_leak | fast_hot | 0.8968 | % | at most 5 | schematic | met |
-| bias_conductance | typical | 0.1813 |  | at least 0.1 | schematic | met |
-| bias_conductance | slow_cold | 0.2437 |  | at least 0.1 | schematic | met |
-| bias_conductance | fast_hot | 0.1271 |  | at least 0.1 | schematic | met |
-| bias_conductance_mismatch | typical sample 1 | 0.2385 |  | at least 0.1 | schematic | met |
-| bias_conductance_mismatch | typical sample 2 | 0.123 |  | at least 0.1 | schematic | met |
-| bias_conductance_mismatch | typical sample 3 | 0.2581 |  | at least 0.1 | schematic | met |
-| bias_conductance_mismatch | typical sample 4 | 0.1477 |  | at least 0.1 | schematic | met |
-| bias_conductance_mismatch | typical sample 5 | 0.1397 |  | at least 0.1 | schematic | met |
-| bias_hysteresis | typical | 0.04213 | % | at most 0.1 | schematic | met |
-| bias_hysteresis | slow_cold | 0.006424 | % | at most 0.1 | schematic | met |
-| bias_hysteresis | fast_hot | 0.009774 | % | at most 0.1 | schematic | met |
-| bias_hysteresis_vt | typical | 28.02 | uV | at most 500 | schematic | met |
-| bias_hysteresis_vt | slow_cold | 8.491 | uV | at most 500 | schematic | met |
-| bias_hysteresis_vt | fast_hot | 21.78 | uV | at most 500 | schematic | met |
-| bias_reference_margin | typical | 76.32 | deg | at least 60 | schematic | met |
-| bias_reference_margin | slow_cold | 74.86 | deg | at least 60 | schematic | met |
-| bias_reference_margin | fast_hot | 79.43 | deg | at least 60 | schematic | met |
-| bias_follower_gain | typical | 0.8379 |  | at most 0.9 | schematic | met |
-| bias_follower_gain | slow_cold | 0.7873 |  | at most 0.9 | schematic | met |
-| bias_follower_gain | fast_hot | 0.8841 |  | at most 0.9 | schematic | met |
+| start_leak | typical | 1.551 | % | at most 5 | schematic, ring and tune extracted | met |
+| start_leak | slow_cold | 2.714 | % | at most 5 | schematic, ring and tune extracted | met |
+| start_leak | fast_hot | 0.8968 | % | at most 5 | schematic, ring and tune extracted | met |
+| bias_conductance | typical | 0.1813 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_conductance | slow_cold | 0.2437 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_conductance | fast_hot | 0.1271 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_conductance_mismatch | typical sample 1 | 0.2385 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_conductance_mismatch | typical sample 2 | 0.123 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_conductance_mismatch | typical sample 3 | 0.2581 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_conductance_mismatch | typical sample 4 | 0.1477 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_conductance_mismatch | typical sample 5 | 0.1397 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_hysteresis | typical | 0.04213 | % | at most 0.1 | schematic, ring and tune extracted | met |
+| bias_hysteresis | slow_cold | 0.006424 | % | at most 0.1 | schematic, ring and tune extracted | met |
+| bias_hysteresis | fast_hot | 0.009774 | % | at most 0.1 | schematic, ring and tune extracted | met |
+| bias_hysteresis_vt | typical | 28.02 | uV | at most 500 | schematic, ring and tune extracted | met |
+| bias_hysteresis_vt | slow_cold | 8.491 | uV | at most 500 | schematic, ring and tune extracted | met |
+| bias_hysteresis_vt | fast_hot | 21.78 | uV | at most 500 | schematic, ring and tune extracted | met |
+| bias_reference_margin | typical | 76.32 | deg | at least 60 | schematic, ring and tune extracted | met |
+| bias_reference_margin | slow_cold | 74.86 | deg | at least 60 | schematic, ring and tune extracted | met |
+| bias_reference_margin | fast_hot | 79.43 | deg | at least 60 | schematic, ring and tune extracted | met |
+| bias_follower_gain | typical | 0.8379 |  | at most 0.9 | schematic, ring and tune extracted | met |
+| bias_follower_gain | slow_cold | 0.7873 |  | at most 0.9 | schematic, ring and tune extracted | met |
+| bias_follower_gain | fast_hot | 0.8841 |  | at most 0.9 | schematic, ring and tune extracted | met |
 | dunlin_tune: hd3 | typical | -64.58 | dBc | at most -52 | extracted | met |
 | dunlin_tune: hd3 | slow_cold | -63.17 | dBc | at most -52 | extracted | met |
 | dunlin_tune: hd3 | fast_hot | -62.79 | dBc | at most -52 | extracted | met |
