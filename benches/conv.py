@@ -415,11 +415,12 @@ def run(folder, header, netlist, vdd, search=None):
     figures["min_step"] = float(np.min(np.diff(means)))
 
     # model against the transistors, with a polynomial fitted at this corner
+    converted = cpu_minutes()
     levels = list(measure.cosine_levels(0, FULL_SCALE, FIT_LEVELS))
     fitted, _ = trim.half_sweep(folder / "vtof", header, netlist, vdd, levels, code,
                                 floor=FLOOR_SHARE * bottom)
     coefficients, residual = model.fit(levels, fitted["xh"][0])
-    print(f"conv: polynomial fit {cpu_minutes() - searched:.1f} CPU minutes after the search, "
+    print(f"conv: polynomial fit {cpu_minutes() - converted:.1f} CPU minutes, "
           f"worst residual {residual / 1e3:.1f} kHz", file=sys.stderr)
     modelled = model.level_means(folder / "model", coefficients, coefficients, LEVELS, CLOCKS, SETTLE)
     full = model.full_scale(folder / "full_scale", coefficients, coefficients)

@@ -212,11 +212,10 @@ def window_mean(time, value, start, stop):
 def level_operating_points(table, levels, rows, half="xh"):
     """Ring supply current and vt at each level, averaged over whole periods."""
     time = table["time"]
-    difference = table[f"v({half}.o0)"] - table[f"v({half}.ob0)"]
+    crossings = measure.crossings(time, table[f"v({half}.o0)"] - table[f"v({half}.ob0)"])
     current, vt = [], []
     for level, (_, start, stop) in zip(levels, rows):
-        edges = measure.crossings(time, difference)
-        edges = edges[(edges >= start) & (edges <= stop)]
+        edges = crossings[(crossings >= start) & (crossings <= stop)]
         if len(edges) < 2:
             raise TrimError(f"no whole ring period at {level:.4g} V")
         current.append(window_mean(time, table[f"i(v.{half}.vring)"], edges[0], edges[-1]))
