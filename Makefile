@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/dunlin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout signoff conv drift crossings kickback finesweep startup-mismatch plots
+.PHONY: check test layout signoff conv drift crossings kickback finesweep overrange startup-mismatch plots
 
 # what CI runs
 check: test layout signoff
@@ -74,6 +74,10 @@ kickback:
 finesweep:
 	signoff sim $(CONFIG) finesweep --corner slow_cold
 	PYTHONPATH=. $(PYTHON) scripts/finesweep.py
+
+# both ranges up to 1.98 V at every corner, into doc/overrange.rst
+overrange:
+	PYTHONPATH=. $(PYTHON) scripts/overrange.py
 
 # start-up of fixed mismatch samples at typical and slow_cold
 MISMATCH_CORNERS ?= typical slow_cold
