@@ -1,17 +1,16 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# bias.py  bias feedback at vt and the reference loop
+# bias.py  bias feedback at vt, reference loop and matching
 # ----------------------------------------------------------------------------
 
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from dunlin import bench, measure, spice, trim
+from dunlin import bench, measure, spice, stimulus, trim
 
-FULL_SCALE = {"H": 1.8, "L": 0.9}
+FULL_SCALE = {"H": stimulus.FULL_SCALE, "L": stimulus.FULL_SCALE / 2}
 CODES      = (0, 1, 2, 3)
 
 # The ring holds vt between 0.75 V and 1.3 V over the corners. The window
@@ -30,9 +29,19 @@ RAMP_WINDOW = 400e-9
 RAMP_START  = 250e-9
 STEP        = 0.2e-9
 
+# vt at 0 V in, averaged over the end of the first 0 V hold
+ZERO_WINDOW = 100e-9
+
 # loop breaks, closed at DC and open from 1 Hz up
-BREAK_HENRY  = 1e9
-BREAK_FARAD  = 1.0
+BREAK_HENRY = 1e9
+BREAK_FARAD = 1.0
+
+# reference start-up from a supply ramp, settled within SETTLED of its end
+START_STOP  = 2e-6
+START_STEP  = 1e-9
+SETTLED     = 0.01
+
+PINS = " ".join([f"o{k}" for k in range(8)] + [f"ob{k}" for k in range(8)])
 
 
 class BiasError(RuntimeError):
@@ -43,32 +52,39 @@ class BiasError(RuntimeError):
 # Decks
 # ----------------------------------------------------------------------------
 
-def static_pins(vdd, range_name, code):
+def cells(header, netlist):
     return [
-        f"vrange range_l 0 {vdd if range_name == 'L' else 0}",
-        f"vtrim1 trim1 0 {((code >> 1) & 1) * vdd}",
-        f"vtrim0 trim0 0 {(code & 1) * vdd}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{stimulus.CORE}"',
+        f'.include "{trim.HALF_DECK}"',
     ]
+
+
+def pins(vdd, range_name, code, inp="0", from_rest=False):
+    trim1, trim0 = stimulus.code_levels(code, vdd)
+    range_l = str(vdd if range_name == "L" else 0)
+    return stimulus.sources(vdd, inp, range_l=range_l, trim1=trim1, trim0=trim0,
+                            clocked=False, from_rest=from_rest)
 
 
 def conductance_deck(header, netlist, vdd):
     """Tune with bias and tune alone, both at a forced vt, every range and code."""
-    lines = [
-        "net conductance at vt",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
+    lines = ["net conductance at vt", *cells(header, netlist), ""]
+    lines += pins(vdd, "H", 0)
+    lines += [
         "",
-        f"vdd vdd 0 {vdd}",
-        "vin in 0 0",
-        *static_pins(vdd, "H", 0),
+        "* one half on the shared reference, which the other half's outputs load",
+        "x_ref   p ref_y ref_y vdd 0 dunlin_bias_ref",
+        "x_other p vdd 0 vtof_other",
         "",
         "* forced vt, metered into each side",
         f"vforce vt 0 {VT_LOOP}",
         "vnet vt vt_net 0",
         "vnetwork vt vt_tune 0",
-        "x_tune  in vt_net range_l trim1 trim0 vdd 0 dunlin_tune",
-        "x_bias  vt_net vdd 0 dunlin_bias",
-        "x_alone in vt_tune range_l trim1 trim0 vdd 0 dunlin_tune",
+        "x_tune  inp vt_net range_l trim1 trim0 vdd 0 dunlin_tune",
+        "x_bias  vt_net vt_net p vdd 0 dunlin_bias",
+        "x_alone inp vt_tune range_l trim1 trim0 vdd 0 dunlin_tune",
         "",
         ".control",
         "set num_threads=1",
@@ -77,11 +93,12 @@ def conductance_deck(header, netlist, vdd):
     ]
     for range_name in FULL_SCALE:
         for code in CODES:
+            trim1, trim0 = stimulus.code_levels(code, vdd)
             lines += [
                 f"alter vrange dc={vdd if range_name == 'L' else 0}",
-                f"alter vtrim1 dc={((code >> 1) & 1) * vdd}",
-                f"alter vtrim0 dc={(code & 1) * vdd}",
-                f"alter vin dc={FULL_SCALE[range_name] / 2}",
+                f"alter vtrim1 dc={trim1}",
+                f"alter vtrim0 dc={trim0}",
+                f"alter vinp dc={FULL_SCALE[range_name] / 2}",
                 f"dc vforce {VT_LOW} {VT_HIGH} {VT_STEP}",
                 f"wrdata conductance_{range_name}{code}.txt i(vnet) i(vnetwork)",
             ]
@@ -89,73 +106,43 @@ def conductance_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def broken_bias(netlist):
-    """dunlin_bias with xmn2's gate and xmn6's gate each on a port of its own."""
-    text = Path(netlist).read_text()
-    match = re.search(r"^\.subckt\s+dunlin_bias\s.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
-    if not match:
-        raise BiasError(f"no dunlin_bias in {netlist}")
-    body = match.group(0).splitlines()
-    body[0] = ".subckt bias_broken vt vdd vss y y_break vt_break"
-    body[-1] = ".ends bias_broken"
-    moved = 0
-    for index, line in enumerate(body):
-        fields = line.split()
-        if fields and fields[0].lower() == "xmn2" and fields[2] == "y":
-            fields[2] = "y_break"
-            moved += 1
-        elif fields and fields[0].lower() == "xmn6" and fields[2] == "vt":
-            fields[2] = "vt_break"
-            moved += 1
-        body[index] = " ".join(fields)
-    if moved != 2:
-        raise BiasError("xmn2 gate on y or xmn6 gate on vt not found in dunlin_bias")
-    return "\n".join(body)
-
-
-def loop_deck(header, netlist, vdd, range_name, code, folder):
-    """Return ratio of each loop, broken at a gate with an L-C fixture."""
-    cell = Path(folder) / "bias_broken.spice"
-    cell.write_text(broken_bias(netlist) + "\n")
-    lines = [
-        "bias loops broken at a gate",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{cell}"',
-        "",
-        f"vdd vdd 0 {vdd}",
-        f"vin in 0 {FULL_SCALE[range_name] / 2}",
-        *static_pins(vdd, range_name, code),
+def loop_deck(header, netlist, vdd, range_name, code):
+    """Return ratio of each loop, broken at a port with an L-C fixture."""
+    lines = ["bias loops broken at their ports", *cells(header, netlist), ""]
+    lines += pins(vdd, range_name, code, inp=str(FULL_SCALE[range_name] / 2))
+    lines += [
         "",
         "* vt held at its DC level through lforce, free at AC",
         f"vforce force 0 {VT_LOOP}",
         f"lforce force vt {BREAK_HENRY}",
-        "x_tune in vt range_l trim1 trim0 vdd 0 dunlin_tune",
-        "x_bias vt vdd 0 y y_break vt_break bias_broken",
+        "x_tune  inp vt range_l trim1 trim0 vdd 0 dunlin_tune",
+        "x_bias  vt vs p vdd 0 dunlin_bias",
+        "x_other p vdd 0 vtof_other",
         "",
-        "* reference loop, at xmn2's gate",
-        f"ly y_break y {BREAK_HENRY}",
-        f"cy y_break y_drive {BREAK_FARAD}",
-        "vy y_drive 0 dc 0 ac 0",
+        "* reference loop, at the follower's gate",
+        "x_ref   p ref_y ref_gate vdd 0 dunlin_bias_ref",
+        f"lgate   ref_gate ref_y {BREAK_HENRY}",
+        f"cgate   ref_gate gate_drive {BREAK_FARAD}",
+        "vgate   gate_drive 0 dc 0 ac 0",
         "",
-        "* follower loop, at xmn6's gate",
-        f"lvt vt_break vt {BREAK_HENRY}",
-        f"cvt vt_break vt_drive {BREAK_FARAD}",
-        "vvt vt_drive 0 dc 0 ac 0",
+        "* follower loop, at vs",
+        f"lvs     vs vt {BREAK_HENRY}",
+        f"cvs     vs vs_drive {BREAK_FARAD}",
+        "vvs     vs_drive 0 dc 0 ac 0",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "alter vy ac=1",
+        "alter vgate ac=1",
         "ac dec 20 1k 10g",
-        "let gain = mag(-v(y) / v(y_break))",
-        "let phase = cph(-v(y) / v(y_break)) * 180 / pi",
+        "let gain = mag(-v(ref_y) / v(ref_gate))",
+        "let phase = cph(-v(ref_y) / v(ref_gate)) * 180 / pi",
         "wrdata reference_loop.txt gain phase",
-        "alter vy ac=0",
-        "alter vvt ac=1",
+        "alter vgate ac=0",
+        "alter vvs ac=1",
         "ac dec 20 1k 10g",
-        "let gain = mag(v(vt) / v(vt_break))",
+        "let gain = mag(v(vt) / v(vs))",
         "wrdata follower_loop.txt gain",
         ".endc",
         ".end",
@@ -182,28 +169,19 @@ def ramp_schedule(full_scale):
 
 
 def ramp_deck(header, netlist, vdd, range_name, code, points):
-    """Tune, bias, ring and start leak over the staircase, without latches."""
+    """The analog core over the staircase, without latches."""
     stop = points[-1][0]
-    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    lines = [
-        "staircase ramp of vin, up and down",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
+    lines = ["staircase ramp of the input, up and down", *cells(header, netlist), ""]
+    lines += pins(vdd, range_name, code, inp=stimulus.pwl(points))
+    lines += [
         "",
-        f"vdd vdd 0 {vdd}",
-        f"vin in_source 0 pwl({pwl})",
-        "rin in_source in 200",
-        *static_pins(vdd, range_name, code),
-        "",
-        "x_tune  in vt range_l trim1 trim0 vdd 0 dunlin_tune",
-        "x_bias  vt vdd 0 dunlin_bias",
-        "x_ring  vt 0 o0 o1 o2 o3 o4 o5 o6 o7 ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 dunlin_ring",
-        "x_start o0 vt 0 dunlin_start",
+        "* one half on the shared reference, which the other half's outputs load",
+        "x_ref   p ref_y ref_y vdd 0 dunlin_bias_ref",
+        "x_other p vdd 0 vtof_other",
+        f"x_core  inp vt vt o0 {PINS} range_l trim1 trim0 p vdd 0 dunlin_core",
         "",
         "* ring started running",
         *trim.running_state(prefix=""),
-    ]
-    lines += [
         "",
         ".control",
         "set num_threads=1",
@@ -211,6 +189,59 @@ def ramp_deck(header, netlist, vdd, range_name, code, points):
         "save v(vt) v(o0) v(ob0)",
         f"tran {STEP:.6g} {stop:.6g}",
         "write ramp.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def halves_lines(vt, from_rest):
+    """Both halves' bias on one reference, each into its own forced vt."""
+    level = stimulus.pwl([(0, 0), (stimulus.SUPPLY_RAMP, vt)]) if from_rest else f"{vt:.6g}"
+    return [
+        "* both halves on one reference",
+        "x_ref   p ref_y ref_y vdd 0 dunlin_bias_ref",
+        "x_p     vt_p vt_p p vdd 0 dunlin_bias",
+        "x_n     vt_n vt_n p vdd 0 dunlin_bias",
+        "",
+        "* vt of each half held at its 0 V level, following the supply from rest",
+        f"vforce_p vt_p 0 {level}",
+        f"vforce_n vt_n 0 {level}",
+    ]
+
+
+def matching_deck(header, netlist, vdd, vt):
+    lines = ["bias current of both halves at one vt", *cells(header, netlist), ""]
+    lines += pins(vdd, "H", 0)
+    lines += [""] + halves_lines(vt, False)
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let bias_p = i(vforce_p)",
+        "let bias_n = i(vforce_n)",
+        "print bias_p bias_n",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def start_deck(header, netlist, vdd, vt):
+    lines = ["bias start-up from a supply ramp", *cells(header, netlist), ""]
+    lines += pins(vdd, "H", 0, from_rest=True)
+    lines += [""] + halves_lines(vt, True)
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save vforce_p#branch vforce_n#branch",
+        f"tran {START_STEP:.6g} {START_STOP:.6g}",
+        "let bias = i(vforce_p) + i(vforce_n)",
+        "wrdata start.txt bias",
         ".endc",
         ".end",
     ]
@@ -271,15 +302,14 @@ def hysteresis(folder, holds):
     table = spice.read_raw(Path(folder) / "ramp.raw", names=["v(vt)", "v(o0)", "v(ob0)"])
     time = table["time"]
     difference = table["v(o0)"] - table["v(ob0)"]
+    edges = measure.crossings(time, difference)
     rows = []
     for level, start, stop in holds:
-        edges = measure.crossings(time, difference)
-        edges = edges[(edges >= start) & (edges <= stop)]
-        if len(edges) < 2:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if len(inside) < 2:
             raise BiasError(f"no whole ring period at {level:.3g} V")
-        inside = (time >= edges[0]) & (time <= edges[-1])
-        vt = np.trapezoid(table["v(vt)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
-        rows.append((level, (len(edges) - 1) / (edges[-1] - edges[0]), vt))
+        rows.append((level, (len(inside) - 1) / (inside[-1] - inside[0]),
+                     trim.window_mean(time, table["v(vt)"], inside[0], inside[-1])))
     count = len(RAMP_LEVELS)
     up, down = rows[:count], rows[count:][::-1]
     span = up[-1][1] - up[0][1]
@@ -289,7 +319,37 @@ def hysteresis(folder, holds):
         "hysteresis_vt_uv":  max(abs(u[2] - d[2]) for u, d in zip(up, down)) * 1e6,
         "hysteresis_f_pct":  max(abs(u[1] - d[1]) for u, d in zip(up, down)) / span * 100,
         "ramp_span_mhz":     span / 1e6,
+        "vt_zero_v":         trim.window_mean(time, table["v(vt)"], RAMP_START - ZERO_WINDOW, RAMP_START),
     }
+
+
+def matching(log):
+    values = spice.read_figures(log)
+    for name in ("bias_p", "bias_n"):
+        if name not in values:
+            raise BiasError(f"no {name} in the matching run")
+    bias_p, bias_n = values["bias_p"], values["bias_n"]
+    mean = (bias_p + bias_n) / 2
+    if mean <= 0:
+        raise BiasError(f"bias current {mean:.3g} A, not positive")
+    return {
+        "bias_ua":       mean * 1e6,
+        "mismatch_pct":  100 * (bias_p - bias_n) / mean,
+    }
+
+
+def start(folder, final):
+    """Time after which the bias current of both halves stays within SETTLED of final."""
+    table = spice.read_wrdata(Path(folder) / "start.txt", names=["time", "bias"])
+    time, bias = table["time"], table["bias"]
+    if time[-1] < START_STOP * 0.999:
+        raise BiasError(f"start-up run ended at {time[-1]:.3g} s")
+    outside = np.nonzero(np.abs(bias - final) > SETTLED * final)[0]
+    if len(outside) and outside[-1] == len(time) - 1:
+        raise BiasError(f"bias current {bias[-1] * 1e6:.3g} uA after {START_STOP * 1e9:.0f} ns, "
+                        f"{final * 1e6:.3g} uA at the operating point")
+    settled = time[outside[-1] + 1] if len(outside) else time[0]
+    return {"reference_start_ns": settled * 1e9}
 
 
 # ----------------------------------------------------------------------------
@@ -315,7 +375,7 @@ def run(folder, header, netlist, vdd):
 
     # both loops at the worst range and code
     deck = folder / "loops.sp"
-    deck.write_text(loop_deck(header, netlist, vdd, range_name, code, folder))
+    deck.write_text(loop_deck(header, netlist, vdd, range_name, code))
     spice.run_ngspice(deck)
     figures.update(loops(folder))
 
@@ -325,6 +385,18 @@ def run(folder, header, netlist, vdd):
     deck.write_text(ramp_deck(header, netlist, vdd, range_name, code, points))
     spice.run_ngspice(deck)
     figures.update(hysteresis(folder, holds))
+
+    # both halves on one reference at the 0 V level of vt
+    vt_zero = figures["vt_zero_v"]
+    deck = folder / "matching.sp"
+    deck.write_text(matching_deck(header, netlist, vdd, vt_zero))
+    figures.update(matching(spice.run_ngspice(deck)))
+
+    # start-up of the reference with every gate on p
+    deck = folder / "start.sp"
+    deck.write_text(start_deck(header, netlist, vdd, vt_zero))
+    spice.run_ngspice(deck)
+    figures.update(start(folder, 2 * figures["bias_ua"] * 1e-6))
     return figures
 
 

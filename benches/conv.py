@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dunlin import bench, measure, model, spice, trim
+from dunlin import bench, measure, model, spice, stimulus, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -18,22 +18,16 @@ CELLS = ROOT / "cells"
 # Stimulus
 # ----------------------------------------------------------------------------
 
-PERIOD          = 10e-9
-CLOCK_DELAY     = 2e-9       # first rising edge, so that levels start between edges
-CLOCK_EDGE      = 150e-12
-CLOCK_OHM       = 50
-INPUT_OHM       = 200
+PERIOD          = stimulus.PERIOD
+FULL_SCALE      = stimulus.FULL_SCALE
+COMMON_MODE     = stimulus.COMMON_MODE
 INPUT_EDGE      = 1e-9
-STATIC_OHM      = 1e3
 PREROLL         = 300e-9
 LEVELS          = [-0.8, -0.4, 0.0, 0.4, 0.8]
-FULL_SCALE      = 1.8
-COMMON_MODE     = 0.9
 CLOCKS          = 50         # per level
 SETTLE          = 10         # first clocks of a level, dropped from its mean
 MID_LEVEL       = 2
 SAMPLE_AHEAD    = 0.25e-9    # marks are read this long before the next rising edge
-RING_HIGH       = 1.0        # .ic level of a high ring node, near the ring's supply
 STEP            = 0.2e-9     # largest time step
 RELTOL          = 2e-3
 FIT_LEVELS      = 7          # reduced-deck levels for the model's polynomial
@@ -41,121 +35,24 @@ FLOOR_SHARE     = 0.5        # of the search's f(0) at 27 C, to size the level w
 
 HALVES = ("p", "n")
 
-# supply groups of the split top cell, and the figure of each power part
+# supply groups of the top cell, and the figure of each power part
 PART_FIGURES = {
-    "vdd_tune_p": "power_tune_ring_p_uw",
+    "vdd_ref":    "power_reference_uw",
+    "vdd_core_p": "power_tune_ring_p_uw",
     "vdd_fdc_p":  "power_fdc_p_uw",
-    "vdd_tune_n": "power_tune_ring_n_uw",
+    "vdd_core_n": "power_tune_ring_n_uw",
     "vdd_fdc_n":  "power_fdc_n_uw",
     "vdd_clk":    "power_clktree_uw",
     "inp":        "power_inp_uw",
     "inn":        "power_inn_uw",
 }
+SUPPLIES = [part for part in PART_FIGURES if part.startswith("vdd_")]
+PINS = (SUPPLIES + ["0", "inp", "inn", "clk", "range_l", "trim1", "trim0"] +
+        [f"q{half}{k}" for half in HALVES for k in range(8)])
 
 
 class ConversionError(RuntimeError):
     pass
-
-
-# ----------------------------------------------------------------------------
-# Netlist text
-# ----------------------------------------------------------------------------
-
-def logical_lines(text):
-    """SPICE lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise ConversionError("continuation line with nothing to continue")
-            lines[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def split_supply(text, cell, name, route):
-    """Copy of subcircuit cell whose vdd is split into one port per group.
-
-    route(instance, subcircuit, nodes) gives the subcircuit to instantiate
-    and the nets that replace vdd on that line. Devices are routed with
-    subcircuit None. Returns the new subcircuit's text and its ports, with
-    the group supplies in place of vdd in the order they first appear.
-    """
-    body = None
-    ports = None
-    for line in logical_lines(text):
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        if keyword == ".subckt" and tokens[1].lower() == cell:
-            ports = [token.lower() for token in tokens[2:] if "=" not in token]
-            body = []
-        elif body is not None and keyword.startswith(".ends"):
-            break
-        elif body is not None:
-            body.append(tokens)
-    if body is None:
-        raise ConversionError(f"no subcircuit {cell}")
-    if "vdd" not in ports:
-        raise ConversionError(f"{cell} has no vdd port")
-
-    supplies = []
-    lines = []
-    for tokens in body:
-        if tokens[0].startswith("."):
-            raise ConversionError(f"{cell}: unexpected '{tokens[0]}' inside the subcircuit")
-        nodes = [token for token in tokens[1:] if "=" not in token]
-        params = [token for token in tokens[1:] if "=" in token]
-        if tokens[0][0].lower() == "x":
-            connected, subcircuit = nodes[:-1], nodes[-1]
-            used, nets = route(tokens[0].lower(), subcircuit.lower(), [n.lower() for n in connected])
-        else:
-            connected, subcircuit = nodes, None
-            used, nets = route(tokens[0].lower(), None, [n.lower() for n in connected])
-
-        hits = [node.lower() for node in connected].count("vdd")
-        if hits and len(nets) > 1 and hits != 1:
-            raise ConversionError(f"{cell}: {tokens[0]} has vdd on {hits} pins, cannot split it")
-        rewired = []
-        for node in connected:
-            rewired += nets if node.lower() == "vdd" else [node]
-        if hits:
-            supplies += [net for net in nets if net not in supplies]
-        tail = [used or subcircuit] if subcircuit else []
-        lines.append(" ".join([tokens[0]] + rewired + tail + params))
-
-    index = ports.index("vdd")
-    ports = ports[:index] + supplies + ports[index + 1:]
-    text = "\n".join([f".subckt {name} " + " ".join(ports)] + lines + [f".ends {name}"])
-    return text, ports
-
-
-def split_top():
-    """dunlin_adc and dunlin_half with one supply per block group."""
-    half_text, half_ports = split_supply(
-        (CELLS / "dunlin_half.spice").read_text(), "dunlin_half", "dunlin_half_split",
-        lambda instance, cell, nodes: (None, ["vdd_fdc" if cell == "dunlin_fdc" else "vdd_tune"]))
-    groups = [port for port in half_ports if port.startswith("vdd_")]
-
-    def route(instance, cell, nodes):
-        if cell == "dunlin_half":
-            halves = [half for half in HALVES if f"in{half}" in nodes]
-            if len(halves) != 1:
-                raise ConversionError(f"dunlin_adc: {instance} is on neither input alone")
-            return "dunlin_half_split", [f"{group}_{halves[0]}" for group in groups]
-        if cell == "dunlin_clktree":
-            return None, ["vdd_clk"]
-        raise ConversionError(f"dunlin_adc: {instance} ({cell or 'device'}) belongs to no supply group")
-
-    top_text, top_ports = split_supply(
-        (CELLS / "dunlin_adc.spice").read_text(), "dunlin_adc", "dunlin_adc_split", route)
-    supplies = [port for port in top_ports if port.startswith("vdd_")]
-    if sorted(supplies) != sorted(part for part in PART_FIGURES if part.startswith("vdd_")):
-        raise ConversionError(f"split top cell has supplies {' '.join(supplies)}")
-    return half_text + "\n\n" + top_text, top_ports, supplies
 
 
 # ----------------------------------------------------------------------------
@@ -184,60 +81,37 @@ def level_inputs():
 
 
 def conversion_deck(header, netlist, vdd, code):
-    top, ports, supplies = split_top()
-    stop = PREROLL + len(LEVELS) * CLOCKS * PERIOD + CLOCK_DELAY + 1e-9
-    high = PERIOD / 2 - CLOCK_EDGE
-    trim1, trim0 = (code >> 1) & 1, code & 1
+    stop = PREROLL + len(LEVELS) * CLOCKS * PERIOD + stimulus.CLOCK_DELAY + 1e-9
+    trim1, trim0 = stimulus.code_levels(code, vdd)
     inputs = level_inputs()
-    nets = {port: port for port in ports}
-    nets["vss"] = "0"
 
     lines = [
         "conv whole converter, five DC levels",
         f'.include "{header}"',
         f'.include "{netlist}"',
+        f'.include "{CELLS / "dunlin_core.spice"}"',
         f'.include "{CELLS / "dunlin_fdc.spice"}"',
+        f'.include "{CELLS / "dunlin_half.spice"}"',
+        f'.include "{CELLS / "dunlin_adc.spice"}"',
         "",
-        "* top cell with one supply per block group",
-        top,
+        *stimulus.sources(vdd, inputs["p"], inputs["n"], trim1=trim1, trim0=trim0),
         "",
-        "* supplies, the back-end's apart",
-    ] + [f"v{supply} {supply} 0 {vdd}" for supply in supplies + ["vdd_load"]] + [
+        "* one ammeter a supply group",
+    ] + [f"v{supply} vdd {supply} 0" for supply in SUPPLIES] + [
         "",
-        "* inputs",
-        f"vinp inp_source 0 {inputs['p']}",
-        f"rinp inp_source inp {INPUT_OHM}",
-        f"vinn inn_source 0 {inputs['n']}",
-        f"rinn inn_source inn {INPUT_OHM}",
+        "x_adc " + " ".join(PINS) + " dunlin_adc",
         "",
-        "* clock",
-        f"vclk clk_source 0 pulse(0 {vdd} {CLOCK_DELAY:.6g} {CLOCK_EDGE:.6g} "
-        f"{CLOCK_EDGE:.6g} {high:.6g} {PERIOD:.6g})",
-        f"rclk clk_source clk {CLOCK_OHM}",
-        "",
-        "* static pins, range H",
-        "vrange range_source 0 0",
-        f"rrange range_source range_l {STATIC_OHM}",
-        f"vtrim1 trim1_source 0 {trim1 * vdd}",
-        f"rtrim1 trim1_source trim1 {STATIC_OHM}",
-        f"vtrim0 trim0_source 0 {trim0 * vdd}",
-        f"rtrim0 trim0_source trim0 {STATIC_OHM}",
-        "",
-        "x_adc " + " ".join(nets[port] for port in ports) + " dunlin_adc_split",
-        "",
-        "* back-end inputs on the marks",
+        "* back-end inputs on the marks, on the supply ahead of the ammeters",
     ]
     for mark in mark_names():
-        lines.append(f"x_load_{mark} {mark} 0 0 vdd_load vdd_load load_{mark} sky130_fd_sc_hd__inv_1")
+        lines.append(f"x_load_{mark} {mark} 0 0 vdd vdd load_{mark} sky130_fd_sc_hd__inv_1")
 
     lines += ["", "* rings started running, away from the latched o_k = ob_k states"]
     for half in HALVES:
-        for k in range(8):
-            level = RING_HIGH if k % 2 == 0 else 0.0
-            lines.append(f".ic v(x_adc.x_{half}.o{k})={level} v(x_adc.x_{half}.ob{k})={RING_HIGH - level}")
+        lines += trim.running_state(f"x_adc.x_{half}.")
 
     saves = ["v(clk)", "v(inp)", "v(inn)", "vinp#branch", "vinn#branch"] + \
-            [f"v{supply}#branch" for supply in supplies] + \
+            [f"v{supply}#branch" for supply in SUPPLIES] + \
             [f"v({mark})" for mark in mark_names()] + \
             [f"v(x_adc.clk{half})" for half in HALVES] + \
             [f"v(x_adc.x_{half}.{node}0)" for half in HALVES for node in ("o", "ob")]
@@ -255,7 +129,7 @@ def conversion_deck(header, netlist, vdd, code):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", supplies
+    return "\n".join(lines) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -357,7 +231,8 @@ def pin_power(table, half, start, stop):
 
 def power_parts(table, vdd, supplies, window):
     start, stop = window
-    parts = {supply: vdd * -average(table["time"], table[f"i(v{supply})"], start, stop)
+    # each ammeter carries its group's supply current from + to -
+    parts = {supply: vdd * average(table["time"], table[f"i(v{supply})"], start, stop)
              for supply in supplies}
     for half in HALVES:
         parts[f"in{half}"] = pin_power(table, half, start, stop)
@@ -387,12 +262,11 @@ def run(folder, header, netlist, vdd, search=None):
     print(f"conv: trim code {code}, search {searched:.1f} CPU minutes", file=sys.stderr)
 
     # five levels
-    text, supplies = conversion_deck(header, netlist, vdd, code)
     deck = folder / "conv.sp"
-    deck.write_text(text)
+    deck.write_text(conversion_deck(header, netlist, vdd, code))
     spice.run_ngspice(deck)
     vectors = ["v(clk)", "i(vinp)", "i(vinn)", "v(inp)", "v(inn)"] + \
-              [f"i(v{supply})" for supply in supplies] + \
+              [f"i(v{supply})" for supply in SUPPLIES] + \
               [f"v({mark})" for mark in mark_names()] + \
               [f"v(x_adc.clk{half})" for half in HALVES] + \
               [f"v(x_adc.x_{half}.{node}0)" for half in HALVES for node in ("o", "ob")]
@@ -431,7 +305,7 @@ def run(folder, header, netlist, vdd, search=None):
     figures["model_error_pct"] = float(np.max(errors))
 
     # power at mid-scale, by supply group and input pin
-    parts = power_parts(table, vdd, supplies, results[MID_LEVEL]["window"])
+    parts = power_parts(table, vdd, SUPPLIES, results[MID_LEVEL]["window"])
     figures["power_uw"] = sum(parts.values()) * 1e6
     for part, value in parts.items():
         figures[PART_FIGURES[part]] = value * 1e6

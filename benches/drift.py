@@ -6,9 +6,9 @@
 import sys
 from pathlib import Path
 
-from dunlin import bench, measure, trim
+from dunlin import bench, measure, stimulus, trim
 
-FULL_SCALE = 1.8
+FULL_SCALE = stimulus.FULL_SCALE
 LEVELS     = 5
 FLOOR_COLD = 1.2e6        # lowest f(0) of any code, ss at -40 C and 1.62 V
 FLOOR      = 2.5e6        # lowest f(0) of any code from 27 C up

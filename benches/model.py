@@ -12,7 +12,8 @@ from dunlin import bench, jitter, measure, model, spectrum, trim
 
 FULL_SCALE  = 1.8
 COMMON_MODE = 0.9
-LEVELS      = 7
+LEVELS      = 9
+OVERRANGE   = [1.9, 1.98]
 FLOOR_SHARE = 0.5          # of the search's f(0), to size the level windows
 
 # Coherent tone: 49 cycles in 32768 clocks is 149.5 kHz, and 163 bins hold
@@ -39,27 +40,40 @@ def tone():
     return np.column_stack((COMMON_MODE + swing, COMMON_MODE - swing))
 
 
+def label(level):
+    return f"{level:.3f}".replace(".", "v")
+
+
 def run(folder, header, netlist, vdd, temp, seed):
     folder = Path(folder)
     figures = {}
 
-    # trim code, at 27 C and 1.80 V
-    code, (bottom, _) = trim.search(folder / "trim", header, netlist)
+    # trim code, at 27 C and 1.80 V, on both halves in a mismatch sample
+    searched = {}
+    code, (bottom, _) = trim.search(folder / "trim", header, netlist, seed=seed, record=searched)
     figures["trim_code"] = code
+    for half, (low, high) in searched.items():
+        figures[f"trim_f_mhz_0v000_{half[1]}"] = low / 1e6
+        figures[f"trim_f_mhz_1v800_{half[1]}"] = high / 1e6
 
     # V-to-f of each half at the corner. Outside a mismatch run the halves
-    # are equal, so one is simulated for both. The windows are sized from
-    # this code's own f(0) at 27 C, which the corners move by under 30%.
-    halves = ("xp", "xn") if seed else ("xp",)
-    levels = list(measure.cosine_levels(0, FULL_SCALE, LEVELS))
+    # are equal, so one is simulated for both. A sample keeps the search's
+    # instance names and order, so both decks draw the same devices. The
+    # windows are sized from the code's lowest f(0) at 27 C, which the
+    # corners move by under 30%.
+    halves = trim.SAMPLE_HALVES if seed else trim.SAMPLE_HALVES[:1]
+    inside = list(measure.cosine_levels(0, FULL_SCALE, LEVELS))
+    levels = inside + OVERRANGE
     results, (table, rows) = trim.half_sweep(folder / "vtof", header, netlist, vdd, levels, code,
                                              halves=halves, name="halves",
                                              floor=FLOOR_SHARE * bottom)
+
+    # polynomial of each half, on the levels inside the input range
     coefficients = {}
     for half in halves:
-        frequencies = results[half][0]
-        coefficients[half], residual = model.fit(levels, frequencies)
-        span = frequencies[-1] - frequencies[0]
+        curve = results[half][0][:LEVELS]
+        coefficients[half], residual = model.fit(inside, curve)
+        span = curve[-1] - curve[0]
         figures[f"fit_error_pct_{half[1]}"] = residual / span * 100
         if residual > FIT_LIMIT * span:
             raise ModelBenchError(
@@ -69,6 +83,22 @@ def run(folder, header, netlist, vdd, temp, seed):
             figures[f"c{power}_{half[1]}"] = value
     positive = coefficients["xp"]
     negative = coefficients.get("xn", positive)
+
+    # static figures of the worse half
+    fmax, span, hd3, overrange = {}, {}, {}, {}
+    for half in halves:
+        frequencies = results[half][0]
+        curve = frequencies[:LEVELS]
+        fmax[half] = np.max(curve) / 1e6
+        span[half] = (curve[-1] - curve[0]) / 1e6
+        hd3[half] = measure.harmonic_dbc(inside, curve, 0, FULL_SCALE, 3)
+        overrange[half] = np.max(frequencies[LEVELS:]) / 1e6
+        for level, value in zip(levels, frequencies):
+            figures[f"f_mhz_{label(level)}_{half[1]}"] = value / 1e6
+    figures["fmax_worst_mhz"] = model.worse_half(fmax, halves, max)
+    figures["span_worst_mhz"] = model.worse_half(span, halves, min)
+    figures["hd3_worst_dbc"] = model.worse_half(hd3, halves, max)
+    figures["f_overrange_worst_mhz"] = model.worse_half(overrange, halves, max)
 
     # jitter of one stage transition at mid-scale, from .noise
     index = LEVELS // 2

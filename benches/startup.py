@@ -8,23 +8,21 @@ from pathlib import Path
 
 import numpy as np
 
-from dunlin import bench, measure, spice, trim
+from dunlin import bench, measure, spice, stimulus, trim
 
 
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
 
-CLOCK_OHM   = 50
-INPUT_OHM   = 200
-STATIC_OHM  = 1e3
-RAMP        = 100e-9      # supply ramp from 0 V in the case from rest
-RING_HIGH   = 1.0         # .ic level of a high ring node, near vt
 STEP        = 0.2e-9
 
 INPUTS = {"0v": 0.0, "1v8": 1.8}
-RUN    = {"0v": 1.4e-6, "1v8": 0.5e-6}     # after the supply is up
 STARTS = ("rest", "op", "latched_even", "latched_odd")
+
+# Run after the supply is up. From rest the shared reference takes up to
+# about 650 ns to charge the gate line of both halves' output devices.
+RUN = {("rest", "0v"): 1.4e-6, ("rest", "1v8"): 1.1e-6, "0v": 1.0e-6, "1v8": 0.5e-6}
 
 # A start is the first rising crossing of o0 - ob0 from which every whole
 # period is within TOLERANCE of the settled period, the mean of the last
@@ -44,43 +42,24 @@ class StartupError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def case_deck(header, netlist, vdd, code, start, vin, stop, raw):
-    up = RAMP if start == "rest" else 0.0
-    supply = f"pwl(0 0 {RAMP:.6g} {vdd})" if start == "rest" else f"{vdd}"
-    trim1, trim0 = (code >> 1) & 1, code & 1
-    lines = [
-        f"startup of one half, {start}, {vin} V",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{trim.HALF_DECK}"',
-        "",
-        "* supply",
-        f"vdd vdd 0 {supply}",
-        "",
-        "* input",
-        f"vin in_source 0 {vin}",
-        f"rin in_source in {INPUT_OHM}",
+    rest = start == "rest"
+    up = stimulus.SUPPLY_RAMP if rest else 0.0
+    bits = [(code >> 1) & 1, code & 1]
+    pins = [f"pwl(0 0 {up:.6g} {vdd})" if bit and rest else f"{bit * vdd:g}" for bit in bits]
+    lines = [f"startup of one half, {start}, {vin} V"]
+    lines += trim.half_lines(header, netlist, vdd)
+    lines += [
         "",
         "* Clock held high with the supply, latches tracking, so no clock",
         "* kickback disturbs the ring and a start rests on the ring and its leak.",
-        f"vclk clk_source 0 {supply}",
-        f"rclk clk_source clk {CLOCK_OHM}",
-        "",
-        "* static pins, range H, searched code",
-        "vrange range_source 0 0",
-        f"rrange range_source range_l {STATIC_OHM}",
-        f"vtrim1 trim1_source 0 {supply if trim1 else 0}",
-        f"rtrim1 trim1_source trim1 {STATIC_OHM}",
-        f"vtrim0 trim0_source 0 {supply if trim0 else 0}",
-        f"rtrim0 trim0_source trim0 {STATIC_OHM}",
-        "",
-        "xh in clk range_l trim1 trim0 vdd 0 vtof_half",
+        *stimulus.sources(vdd, f"{vin}", trim1=pins[0], trim0=pins[1], clocked=False, from_rest=rest),
     ]
 
     if start.startswith("latched"):
         offset = 0 if start == "latched_even" else 1
         lines += ["", "* latched state, o_k = ob_k"]
         for k in range(8):
-            level = RING_HIGH if (k + offset) % 2 == 0 else 0.0
+            level = trim.RING_HIGH if (k + offset) % 2 == 0 else 0.0
             lines.append(f".ic v(xh.o{k})={level} v(xh.ob{k})={level}")
 
     tran = f"tran {STEP:.6g} {stop:.6g}" + (" uic" if start == "rest" else "")
@@ -118,7 +97,8 @@ def run(folder, header, netlist, vdd):
         for name, vin in INPUTS.items():
             case = f"{start}_{name}"
             raw = f"{case}.raw"
-            text, up = case_deck(header, netlist, vdd, code, start, vin, RAMP + RUN[name], raw)
+            stop = stimulus.SUPPLY_RAMP + RUN.get((start, name), RUN[name])
+            text, up = case_deck(header, netlist, vdd, code, start, vin, stop, raw)
             deck = folder / f"{case}.sp"
             deck.write_text(text)
             spice.run_ngspice(deck)

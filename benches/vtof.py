@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from dunlin import bench, measure, trim
+from dunlin import bench, measure, stimulus, trim
 
-FULL_SCALE = 1.8
+FULL_SCALE = stimulus.FULL_SCALE
 LEVELS     = 9
 OVERRANGE  = [1.9, 1.98]
 FLOOR      = 3.0e6        # lowest f(0) that a window must serve, at slow_cold

@@ -3,33 +3,29 @@
 * ----------------------------------------------------------------------------
 
 * The flip-flops and XOR of each FDC cell sit behind the SR hold and do not
-* load the ring, so they are left out to keep the trim search short.
-.subckt vtof_half vin clk range_l trim1 trim0 vdd vss
+* load the ring, so they are left out to keep the trim search short. Their
+* clock pins stay on the branch as capacitors.
+.subckt vtof_half vin clk range_l trim1 trim0 p vdd vss
 
-* tuning network and its bias current
-x_tune  vin vt range_l trim1 trim0 vdd vss dunlin_tune
-x_bias  vt vdd vss dunlin_bias
-
-* ring, its supply current read by a 0 V ammeter
+* analog core, with the ring's supply current and the start leak metered
 vring   vt vt_ring 0
-x_ring  vt_ring vss o0 o1 o2 o3 o4 o5 o6 o7 ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 dunlin_ring
-
-* start leak, its current read by a 0 V ammeter
 vleak   o0 o0_leak 0
-x_start o0_leak vt vss dunlin_start
+x_core  vin vt vt_ring o0_leak o0 o1 o2 o3 o4 o5 o6 o7 ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7
++       range_l trim1 trim0 p vdd vss dunlin_core
 
 x_loads o0 o1 o2 o3 o4 o5 o6 o7 ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 clk vdd vss vtof_loads
 
 .ends vtof_half
 
 
-* Ring loads: latches, clock branch and wires. The noise deck holds the ring
-* nodes and instantiates these loads on its own.
+* Ring loads: the clock tree, latches and wires. The noise deck holds the
+* ring nodes and instantiates these loads on its own.
 .subckt vtof_loads o0 o1 o2 o3 o4 o5 o6 o7 ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 clk vdd vss
 
-* clock branch of one half
-x_clk   clk vss vss vdd vdd clk_latch sky130_fd_sc_hd__clkbuf_4
-cw_clk  clk_latch vss 30f   $ branch along eight latches
+* clock tree, so the latches see the converter's own clock edge
+x_tree  clk clk_latch clk_other vdd vss dunlin_clktree
+c_fdc   clk_latch vss 41f   $ eight cells' flip-flop clock pins (1.79 fF each) and 1.5 fF wire
+c_other clk_other vss 66f   $ the other branch's eight FDC clock pins, 8.3 fF each
 
 * sampling latches with their SR holds
 x_lat0  o0 ob0 clk_latch held0 vdd vss dunlin_latch
@@ -51,22 +47,13 @@ c_held5 held5 vss 2f
 c_held6 held6 vss 2f
 c_held7 held7 vss 2f
 
-* estimated runs from the ring to the latch inputs
-cw_o0   o0  vss 2.4f
-cw_ob0  ob0 vss 2.4f
-cw_o1   o1  vss 2.4f
-cw_ob1  ob1 vss 2.4f
-cw_o2   o2  vss 2.4f
-cw_ob2  ob2 vss 2.4f
-cw_o3   o3  vss 2.4f
-cw_ob3  ob3 vss 2.4f
-cw_o4   o4  vss 2.4f
-cw_ob4  ob4 vss 2.4f
-cw_o5   o5  vss 2.4f
-cw_ob5  ob5 vss 2.4f
-cw_o6   o6  vss 2.4f
-cw_ob6  ob6 vss 2.4f
-cw_o7   o7  vss 2.4f
-cw_ob7  ob7 vss 2.4f
-
 .ends vtof_loads
+
+
+* The other half's output devices on the shared gate line p, for decks that
+* simulate one half. Their drains are held at 1.0 V, near vt, so that they
+* load p as they do on the chip.
+.subckt vtof_other p vdd vss
+vhold   held vss 1.0
+x_bias  held held p vdd vss dunlin_bias
+.ends vtof_other

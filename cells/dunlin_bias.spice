@@ -1,61 +1,48 @@
 * ----------------------------------------------------------------------------
-* dunlin_bias.spice  supply-independent bias current into vt
+* dunlin_bias.spice  one half's bias current into vt
 * ----------------------------------------------------------------------------
 
-.subckt dunlin_bias vt vdd vss
+.subckt dunlin_bias vt vs p vdd vss
 
-* The current into vt is 7.2 Vgs(xmn1)/Rs from the reference, plus 5.5
-* times the current of a follower from vt across Rf. The follower cancels
-* most of the 1.5/u to 1.64/u that the network puts on vt, so the ring is
-* tuned in current mode and the shunt no longer bends f against vin at its
-* low end. Rs and Rf use the network's unit, so every current here follows
-* the network's over the resistor corners.
+* The current into vt is 2.25 times the current of the shared reference's
+* diode, mirrored from p, plus 0.83 times the current of a follower of vs
+* across Rf. The core ties vs to vt. The follower cancels most of the
+* 1.5/u to 1.64/u that the network puts on vt, so the ring is tuned in
+* current mode.
 
-* reference, Vgs of xmn1 across Rs
-xrs0  x    rs1  vss sky130_fd_pr__res_high_po w=1 l=190
-xrs1  rs1  rs2  vss sky130_fd_pr__res_high_po w=1 l=190
-xrs2  rs2  vss  vss sky130_fd_pr__res_high_po w=1 l=190
-xmn1  y    x    vss vss sky130_fd_pr__nfet_01v8_lvt w=32   l=1    ad=9.28  as=9.28  pd=64.6 ps=64.6 $ deep in weak inversion, for a steep Vgs drift
-xmn2  p    y    x   vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58 ps=8.58 $ follower, lvt for headroom at 1.62 V
-xmp3  p    p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6 $ L = 2 um, about 3% rise from 1.62 V to 1.98 V
-xmp4  y    p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
-xcy   y    vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-
-* y is the loop's one high-impedance node, and xcy on it sets the dominant
-* pole, for a crossing near 10 MHz and 75 degrees of phase margin. Without
-* it the loop crossed unity at 113 MHz, past the poles at p and x, with 16
-* degrees, and a current step on y rang for 40 ns.
-
-* start-up, on only while y is low
-xms1a sa   vss  vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ four in series, about 0.1 uA
-xms1b sb   vss  sa  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
-xms1c sc   vss  sb  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
-xms1d s    vss  sc  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42 ps=1.42
-xms2  s    y    vss vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ y is 0.85 V or more once running
-xms3  p    s    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, under 30 uA, so p stays above x
-
-* The start-up pull-down on p is weak enough that xmp3 holds p well above
-* ground. A strong one held p near 0 V, where xmn2 had no drain voltage and
-* the reference could not leave the start-up state.
+* At 0 V in the ring carries the bias current less the network's, so a bias
+* error reaches f(0) about six times larger. The reference's error is common
+* to both halves. What each half adds is the threshold mismatch of its two
+* mirrors, sized to about 0.55% of the bias current at 1 sigma from the kit's
+* 11 mV um and gm/Id of about 8 /V:
+*   follower mirror, 192 into 160 um2, 1.18 mV on 12.3 uA   0.12 uA
+*   output devices, 216 um2, 0.75 mV on 17.0 uA             0.10 uA
+*   follower, 96 um2 at 5.5 mV um, into Rf                  0.02 uA
+* which is 0.16 uA of 28.8 uA. Forty mismatch draws of two halves on one
+* reference, vt held at its 0 V level, gave a difference of 0.65% at 1 sigma
+* at typical, 0.54% at fast_hot and 0.83% at slow_cold (0.46%, 0.38% and
+* 0.59% a half). At slow_cold the mirrors' gm/Id rises to 10 /V.
 
 * reference output into vt
-xmo0  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6  l=2    ad=2.784 as=2.784 pd=19.8 ps=19.8 $ 1.2 of xmp3, sets f(0) and the standing ring current at 1.62 V
-xmo1  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6  l=2    ad=2.784 as=2.784 pd=19.8 ps=19.8
-xmo2  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6  l=2    ad=2.784 as=2.784 pd=19.8 ps=19.8
-xmo3  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6  l=2    ad=2.784 as=2.784 pd=19.8 ps=19.8
-xmo4  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6  l=2    ad=2.784 as=2.784 pd=19.8 ps=19.8
-xmo5  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6  l=2    ad=2.784 as=2.784 pd=19.8 ps=19.8
+xmo0  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=4 ad=2.61  as=2.61  pd=18.58 ps=18.58 $ 0.375 of xmp3, sets f(0); L = 4 um for area at Vsd(sat) 0.2 V
+xmo1  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=4 ad=2.61  as=2.61  pd=18.58 ps=18.58 $ as xmo0
+xmo2  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=4 ad=2.61  as=2.61  pd=18.58 ps=18.58 $ as xmo0
+xmo3  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=4 ad=2.61  as=2.61  pd=18.58 ps=18.58 $ as xmo0
+xmo4  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=4 ad=2.61  as=2.61  pd=18.58 ps=18.58 $ as xmo0
+xmo5  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=4 ad=2.61  as=2.61  pd=18.58 ps=18.58 $ as xmo0
 
-* follower of vt across Rf, mirrored back into vt
-xmn6  q    vt   f   vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
-xrf0  f    rf1  vss sky130_fd_pr__res_high_po w=1 l=190
-xrf1  rf1  rf2  vss sky130_fd_pr__res_high_po w=1 l=190
-xrf2  rf2  vss  vss sky130_fd_pr__res_high_po w=1 l=190
-xmp7  q    q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58 ps=8.58 $ short, so q follows vt within about 20 ns at start-up
-xmi0  vt   q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4  l=1    ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 1.1 of xmp7, sets the cancelled share
-xmi1  vt   q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4  l=1    ad=1.276 as=1.276 pd=9.38 ps=9.38
-xmi2  vt   q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4  l=1    ad=1.276 as=1.276 pd=9.38 ps=9.38
-xmi3  vt   q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4  l=1    ad=1.276 as=1.276 pd=9.38 ps=9.38
-xmi4  vt   q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4  l=1    ad=1.276 as=1.276 pd=9.38 ps=9.38
+* follower of vs across Rf, mirrored back into vt
+xmn6a q    vs   f   vss sky130_fd_pr__nfet_01v8_lvt w=24   l=2 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ density of the former 4/1 at six times the current
+xmn6b q    vs   f   vss sky130_fd_pr__nfet_01v8_lvt w=24   l=2 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ as xmn6a
+xrf0  f    vss  vss sky130_fd_pr__res_high_po w=1 l=190 $ Rf = u/2, so the mirror can sit near unity
+xrf1  f    vss  vss sky130_fd_pr__res_high_po w=1 l=190 $ as xrf0
+xmp7a q    q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=4 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ area for matching, q's time constant about 14 ns
+xmp7b q    q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=4 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as xmp7a
+xmp7c q    q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=4 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as xmp7a
+xmp7d q    q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=4 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ as xmp7a
+xmi0  vt   q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10   l=4 ad=2.9   as=2.9   pd=20.58 ps=20.58 $ 10/12 of xmp7, sets the cancelled share
+xmi1  vt   q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10   l=4 ad=2.9   as=2.9   pd=20.58 ps=20.58 $ as xmi0
+xmi2  vt   q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10   l=4 ad=2.9   as=2.9   pd=20.58 ps=20.58 $ as xmi0
+xmi3  vt   q    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10   l=4 ad=2.9   as=2.9   pd=20.58 ps=20.58 $ as xmi0
 
 .ends dunlin_bias

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dunlin import measure, spice, trim
+from dunlin import measure, spice, stimulus, trim
 
 TRANSITIONS = 16            # stage transitions per ring period
 NOISE_START = 1e3
@@ -31,35 +31,20 @@ RING_PINS = " ".join([f"o{k}" for k in range(8)] + [f"ob{k}" for k in range(8)])
 
 def bench_lines(header, netlist, vdd, vin, code, vt):
     """One half with the ring supply apart from vt, both held at the running vt."""
+    trim1, trim0 = stimulus.code_levels(code, vdd)
     return [
         f'.include "{header}"',
         f'.include "{netlist}"',
+        f'.include "{stimulus.CORE}"',
         f'.include "{trim.HALF_DECK}"',
         "",
-        "* supply",
-        f"vdd vdd 0 {vdd}",
+        *stimulus.sources(vdd, f"{vin} ac 1", trim1=trim1, trim0=trim0, clocked=False),
         "",
-        "* input, the noise analysis's source",
-        f"vin in_source 0 {vin} ac 1",
-        f"rin in_source in {trim.INPUT_OHM}",
-        "",
-        "* clock held high, latches tracking",
-        f"vclk clk_source 0 {vdd}",
-        f"rclk clk_source clk {trim.CLOCK_OHM}",
-        "",
-        "* static pins, range H",
-        "vrange range_source 0 0",
-        f"rrange range_source range_l {trim.STATIC_OHM}",
-        f"vtrim1 trim1_source 0 {((code >> 1) & 1) * vdd}",
-        f"rtrim1 trim1_source trim1 {trim.STATIC_OHM}",
-        f"vtrim0 trim0_source 0 {(code & 1) * vdd}",
-        f"rtrim0 trim0_source trim0 {trim.STATIC_OHM}",
-        "",
-        "x_tune  in vt range_l trim1 trim0 vdd 0 dunlin_tune",
-        "x_bias  vt vdd 0 dunlin_bias",
-        f"x_ring  ring_supply 0 {RING_PINS} dunlin_ring",
-        "x_start o0 vt 0 dunlin_start",
+        "* one half on the shared reference, which the other half's outputs load",
+        "x_ref   p ref_y ref_y vdd 0 dunlin_bias_ref",
+        f"x_core  inp vt ring_supply o0 {RING_PINS} range_l trim1 trim0 p vdd 0 dunlin_core",
         f"x_loads {RING_PINS} clk vdd 0 vtof_loads",
+        "x_other p vdd 0 vtof_other",
         "",
         "* vt and the ring's supply held apart at the running vt, so that the",
         "* network's noise is read as a current into vt",
@@ -101,16 +86,16 @@ def noise_deck(header, netlist, vdd, vin, code, vt, trip):
         "set num_threads=1",
         "set filetype=binary",
         "op",
-        f"noise v(stage) vin dec {POINTS} {NOISE_START:g} {NOISE_STOP:g}",
+        f"noise v(stage) vinp dec {POINTS} {NOISE_START:g} {NOISE_STOP:g}",
         "setplot noise1",
         "write stage_noise.raw onoise_spectrum",
-        f"noise v(network) vin dec {POINTS} {NOISE_START:g} {NOISE_STOP:g} 1",
+        f"noise v(network) vinp dec {POINTS} {NOISE_START:g} {NOISE_STOP:g} 1",
         "setplot noise3",
         "write network_noise.raw all",
         f"ac dec {POINTS} {NOISE_START:g} {NOISE_STOP:g}",
         "let input_g = mag(i(vhold_vt))",
         "wrdata input_g.txt input_g",
-        "alter vin acmag=0",
+        "alter vinp acmag=0",
         f"alter vhold_o{NODE} acmag=1",
         f"ac dec {POINTS} {NOISE_START:g} {NOISE_STOP:g}",
         f"let node_c = -imag(i(vhold_o{NODE})) / (2 * pi * frequency)",
@@ -222,7 +207,7 @@ def estimate(workdir, header, netlist, vdd, temp, vin, code, vt, frequency, gain
     # The tuning network's resistors must make at least the thermal noise of
     # the input path's own conductance, 4kT G, or the models have silenced them.
     reference = np.argmin(abs(network["frequency"] - 1e6))
-    resistors = [name for name in network if name.startswith("onoise_r.x_tune.")
+    resistors = [name for name in network if name.startswith("onoise_r.x_core.x_tune.")
                  and name.endswith("_thermal")]
     resistor_power = sum(network[name][reference] ** 2 for name in resistors)
     thermal = 4 * BOLTZMANN * (temp + 273.15) * conductance

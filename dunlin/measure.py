@@ -52,6 +52,46 @@ def frequency(time, value, start, stop=None, min_periods=3):
     return periods / (edges[-1] - edges[0])
 
 
+def stage_frequency(time, stages, start, stop, min_periods=1):
+    """Mean frequency over whole periods of every ring stage that has one.
+
+    stages is a list of (o, ob) waveform pairs. Each stage's o - ob gives one
+    frequency from its rising crossings and one from its falling crossings,
+    each over whole periods between the first and last crossing in the
+    window, and the mean is taken over those that hold min_periods. A
+    period from one edge to the same edge of one stage is not biased by that
+    stage's duty cycle. Raises when no stage and edge holds min_periods.
+    """
+    if len(stages) == 0:
+        raise MeasureError("no ring stages")
+    found = []
+    for o, ob in stages:
+        o = np.asarray(o, dtype=float)
+        ob = np.asarray(ob, dtype=float)
+        if o.shape != ob.shape:
+            raise MeasureError("a stage's two nodes differ in length")
+        difference = o - ob
+        for edge in ("rise", "fall"):
+            edges = crossings(time, difference, edge=edge)
+            edges = edges[(edges >= start) & (edges <= stop)]
+            if len(edges) - 1 >= min_periods:
+                found.append((len(edges) - 1) / (edges[-1] - edges[0]))
+    if not found:
+        raise MeasureError(
+            f"no stage holds {min_periods} whole periods between {start:.4g} s and {stop:.4g} s")
+    return float(np.mean(found))
+
+
+def farthest(values, target):
+    """Key of the value farthest from target, the first of equals."""
+    if len(values) == 0:
+        raise MeasureError("no values")
+    for key, value in values.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"non-finite value {value!r} at {key!r}")
+    return max(values, key=lambda key: abs(values[key] - target))
+
+
 def duty_cycle(time, value, start, stop):
     """Fraction of [start, stop] during which value is positive.
 

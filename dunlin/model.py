@@ -44,6 +44,33 @@ def slope(coefficients, voltage):
 
 
 # ----------------------------------------------------------------------------
+# Worse half
+# ----------------------------------------------------------------------------
+
+def worse_half(values, halves, worse):
+    """The worse of the halves' figures, worse being max or min.
+
+    values maps each half to its figure, and every name in halves must give
+    a finite number.
+    """
+    if worse not in (max, min):
+        raise ModelError("the worse half is the higher or the lower figure")
+    if not halves:
+        raise ModelError("no half to judge")
+    figures = []
+    for half in halves:
+        if half not in values:
+            raise ModelError(f"half {half} has no figure")
+        value = values[half]
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.number)):
+            raise ModelError(f"half {half}: {value!r} is not a number")
+        if not np.isfinite(value):
+            raise ModelError(f"half {half}: figure is {value}")
+        figures.append(float(value))
+    return worse(figures)
+
+
+# ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 

@@ -2,28 +2,26 @@
 # trim.py  reduced-deck V-to-f sweeps and the trim code search
 # ----------------------------------------------------------------------------
 
+import os
 from pathlib import Path
 
 import numpy as np
 
-from dunlin import measure, spice
+from dunlin import measure, spice, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
-HALF_DECK = ROOT / "benches" / "vtof_half.spice"
+HALF_DECK = stimulus.HALF
 
 # ----------------------------------------------------------------------------
 # Stimulus
 # ----------------------------------------------------------------------------
 
-PERIOD       = 10e-9
-CLOCK_DELAY  = 2e-9
-CLOCK_EDGE   = 150e-12
-CLOCK_OHM    = 50
-INPUT_OHM    = 200
+PERIOD       = stimulus.PERIOD
+FULL_SCALE   = stimulus.FULL_SCALE
 INPUT_EDGE   = 1e-9
-STATIC_OHM   = 1e3
 RING_HIGH    = 1.0        # .ic level of a high ring node, near vt
 STEP         = 0.2e-9     # largest time step
+REFERENCE    = "xref"     # shared bias reference of the deck's halves
 
 # Each level is held for its settling time and a window of WINDOW_PERIODS
 # periods of the slowest ring that the window must serve, F_FLOOR + F_SLOPE v,
@@ -42,7 +40,6 @@ F_SLOPE        = 11.0e6
 
 SEARCH_TEMP   = 27
 SEARCH_VDD    = 1.80
-FULL_SCALE    = 1.8
 CODES         = (0, 1, 2, 3)
 
 # Window on the 27 C, 1.80 V frequencies of a code. The vtof runs at fast_hot
@@ -121,16 +118,31 @@ def running_state(prefix="xh."):
     return lines
 
 
-def clock_source(vdd, clocked):
-    if not clocked:
-        return f"vclk clk_source 0 {vdd}"
-    high = PERIOD / 2 - CLOCK_EDGE
-    return (f"vclk clk_source 0 pulse(0 {vdd} {CLOCK_DELAY:.6g} {CLOCK_EDGE:.6g} "
-            f"{CLOCK_EDGE:.6g} {high:.6g} {PERIOD:.6g})")
+def half_lines(header, netlist, vdd, halves=("xh",)):
+    """Models, cells and the halves of a reduced deck on one shared reference.
+
+    Each name in halves is one instance of the half on the same pins, which in
+    a mismatch run draws its own devices. A deck of one half loads the
+    reference with the other half's output devices, as on the chip.
+    """
+    lines = [
+        f'.include "{header}"',
+        f".param vdd={vdd:g}",
+        f'.include "{netlist}"',
+        f'.include "{stimulus.CORE}"',
+        f'.include "{HALF_DECK}"',
+        "",
+        "* halves on one bias reference",
+        f"{REFERENCE} p ref_y ref_y vdd 0 dunlin_bias_ref",
+    ]
+    lines += [f"{half} inp clk range_l trim1 trim0 p vdd 0 vtof_half" for half in halves]
+    if len(halves) == 1:
+        lines.append("xother p vdd 0 vtof_other")
+    return lines
 
 
 def sweep_deck(header, netlist, vdd, levels, rows, codes, temp=None, raw="sweep", probes=False,
-               clocked=True, trim_pwl=None, extra=(), halves=("xh",)):
+               clocked=True, trim_pwl=None, extra=(), halves=("xh",), range_l=False):
     """One deck that runs one transient per trim code over the levels.
 
     With clocked false the clock is held high, so the latches track and load
@@ -138,35 +150,14 @@ def sweep_deck(header, netlist, vdd, levels, rows, codes, temp=None, raw="sweep"
     waveforms (trim1, trim0) steps the code inside one transient in place of
     one transient per code. Each name in halves is one instance of the
     half on the same pins, which in a mismatch run draws its own devices.
+    range_l true selects range L.
     """
     stop = rows[-1][2]
-    lines = [
-        "reduced V-to-f deck, levels per trim code",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{HALF_DECK}"',
-        "",
-        "* supply",
-        f"vdd vdd 0 {vdd}",
-        "",
-        "* input",
-        f"vin in_source 0 {input_pwl(levels, rows)}",
-        f"rin in_source in {INPUT_OHM}",
-        "",
-        "* clock",
-        clock_source(vdd, clocked),
-        f"rclk clk_source clk {CLOCK_OHM}",
-        "",
-        "* static pins, range H",
-        "vrange range_source 0 0",
-        f"rrange range_source range_l {STATIC_OHM}",
-        f"vtrim1 trim1_source 0 {trim_pwl[0] if trim_pwl else 0}",
-        f"rtrim1 trim1_source trim1 {STATIC_OHM}",
-        f"vtrim0 trim0_source 0 {trim_pwl[1] if trim_pwl else 0}",
-        f"rtrim0 trim0_source trim0 {STATIC_OHM}",
-        "",
-    ]
-    lines += [f"{half} in clk range_l trim1 trim0 vdd 0 vtof_half" for half in halves]
+    trim1, trim0 = trim_pwl if trim_pwl else ("0", "0")
+    lines = ["reduced V-to-f deck, levels per trim code"]
+    lines += half_lines(header, netlist, vdd, halves)
+    lines += [""] + stimulus.sources(vdd, input_pwl(levels, rows), range_l=f"{vdd if range_l else 0:g}",
+                                     trim1=trim1, trim0=trim0, clocked=clocked)
     lines += ["", "* ring started running, away from its latched states"]
     lines += [line for half in halves for line in running_state(f"{half}.")]
     lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
@@ -224,7 +215,7 @@ def level_operating_points(table, levels, rows, half="xh"):
 
 
 def sweep(workdir, header, netlist, vdd, levels, codes=CODES, temp=None, name="sweep",
-          floor=F_FLOOR, points=None, clocked=True, extra=(), tables=None):
+          floor=F_FLOOR, points=None, clocked=True, extra=(), tables=None, range_l=False):
     """Frequencies at each level for each code, as {code: array}.
 
     floor is the lowest ring frequency expected at 0 V, which sizes the
@@ -240,7 +231,7 @@ def sweep(workdir, header, netlist, vdd, levels, codes=CODES, temp=None, name="s
     deck = workdir / f"{name}.sp"
     probes = points is not None
     deck.write_text(sweep_deck(header, netlist, vdd, levels, rows, codes, temp, name, probes,
-                               clocked, extra=extra))
+                               clocked, extra=extra, range_l=range_l))
     spice.run_ngspice(deck)
     results = {}
     for code in codes:
@@ -282,37 +273,66 @@ def half_sweep(workdir, header, netlist, vdd, levels, code, halves=("xh",), temp
 # Code choice
 # ----------------------------------------------------------------------------
 
-def choose(tops, bottom, fmax=FMAX_27, span=SPAN_27):
-    """Lowest code inside the window, and its f(0) and f(1.8 V).
+def per_half(value, code, what):
+    """One code's frequencies as a 1-D array with one entry for each half."""
+    try:
+        values = np.atleast_1d(np.asarray(value, dtype=float))
+    except (TypeError, ValueError):
+        raise TrimError(f"code {code}: {what} {value!r} is not a frequency") from None
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
+        raise TrimError(f"code {code}: {what} {value!r} is not a frequency for each half")
+    return values
 
-    tops maps each code to its f(1.8 V). bottom(code) gives f(0) and is
-    called only for codes under fmax, in ascending order, so the search runs
-    the long 0 V window for as few codes as it can. The lowest code has the
-    widest span and the least trim conductance at vt, which bends the curve
-    least. Raises when no code lies in the window.
+
+def choose(tops, bottom, fmax=FMAX_27, span=SPAN_27):
+    """Lowest code whose worse half lies inside the window, and its frequencies.
+
+    tops maps each code to its f(1.8 V), one number or one for each half.
+    bottom(code) gives f(0) in the same form and is called only for codes
+    whose highest f(1.8 V) is under fmax, in ascending order, so the search
+    runs the long 0 V window for as few codes as it can. A code is kept when
+    the higher f(1.8 V) meets fmax and the smaller span meets span. The
+    lowest code has the widest span and the least trim conductance at vt,
+    which bends the curve least. Returns the code with the lowest f(0) and
+    the highest f(1.8 V) of its halves, and raises when no code lies in the
+    window.
     """
     seen = {}
     for code in sorted(tops):
-        top = tops[code]
-        if top > fmax:
+        top = per_half(tops[code], code, "f(1.8 V)")
+        if np.max(top) > fmax:
             continue
-        seen[code] = bottom(code)
-        if top <= seen[code]:
+        low = per_half(bottom(code), code, "f(0)")
+        if len(low) != len(top):
+            raise TrimError(f"code {code}: f(0) of {len(low)} halves against f(1.8 V) of {len(top)}")
+        seen[code] = low
+        if np.any(top <= low):
             continue
-        if top - seen[code] >= span:
-            return code, (seen[code], top)
-    summary = ", ".join(
-        f"code {code}: f(1.8 V) {tops[code] / 1e6:.2f} MHz" +
-        (f", span {(tops[code] - seen[code]) / 1e6:.2f} MHz" if code in seen else "")
-        for code in sorted(tops))
+        if np.min(top - low) >= span:
+            return code, (float(np.min(low)), float(np.max(top)))
+
+    def describe(code):
+        top = per_half(tops[code], code, "f(1.8 V)")
+        text = f"code {code}: f(1.8 V) {np.max(top) / 1e6:.2f} MHz"
+        if code in seen:
+            text += f", span {np.min(top - seen[code]) / 1e6:.2f} MHz"
+        return text
+
     raise TrimError(
         f"no trim code inside the window (f(1.8 V) at most {fmax / 1e6:.1f} MHz, "
-        f"span at least {span / 1e6:.1f} MHz): {summary}")
+        f"span at least {span / 1e6:.1f} MHz, worse half): "
+        + ", ".join(describe(code) for code in sorted(tops)))
 
 
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
+
+# The search's halves in a mismatch sample carry the model bench's instance
+# names in the same order, so that both decks draw the same devices.
+NOMINAL_HALVES = ("xh",)
+SAMPLE_HALVES  = ("xp", "xn")
+
 
 def code_steps(codes, vdd, rows):
     """Trim pin waveforms that step through the codes at the rows' starts."""
@@ -326,35 +346,65 @@ def code_steps(codes, vdd, rows):
     return waves
 
 
-def search(workdir, header, netlist):
+def search_halves(seed=None):
+    """Halves that the search simulates: both in a mismatch sample, else one."""
+    if seed is None:
+        seed = os.environ.get("SIGNOFF_SEED", "")
+    return SAMPLE_HALVES if str(seed).strip() else NOMINAL_HALVES
+
+
+def search_run(workdir, header, netlist, name, levels, codes, halves, trim_pwl=None):
+    """Frequency of each half at each level of one search deck, as {half: array}."""
+    rows = schedule(levels)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(sweep_deck(header, netlist, SEARCH_VDD, levels, rows, codes, SEARCH_TEMP,
+                               name, clocked=False, trim_pwl=trim_pwl, halves=halves))
+    spice.run_ngspice(deck)
+    raw = workdir / (f"{name}.raw" if trim_pwl else f"{name}_{codes[0]}.raw")
+    table = spice.read_raw(raw, names=saved_vectors(False, (), halves))
+    return {half: level_frequencies(table, levels, rows, half=half) for half in halves}
+
+
+def search(workdir, header, netlist, seed=None, record=None):
     """Trim code of this process corner, chosen at 27 C and 1.80 V.
 
+    In a mismatch sample (seed, by default SIGNOFF_SEED, not empty) both
+    halves are simulated on the shared reference and the worse half must
+    meet the window; otherwise the halves are equal and one is simulated.
     f(1.8 V) of every code comes from one transient that steps the code, and
-    f(0) from one transient per code tried. The clock is held high, which
-    moved the ring frequency by under 0.01% against a running clock.
-    Returns the code and its frequencies at 0 V and 1.8 V.
+    f(0) from one transient per code tried, every half in the same run. The
+    clock is held high, which moved the ring frequency by under 0.01%
+    against a running clock. Returns the code with the lowest f(0) and the
+    highest f(1.8 V) of its halves. A dict given as record receives each
+    half's f(0) and f(1.8 V) at the chosen code.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    halves = search_halves(seed)
+
     # f(1.8 V), every code in one run
     codes = list(CODES)
-    tops = [FULL_SCALE] * len(codes)
-    rows = schedule(tops)
-    deck = workdir / "search_top.sp"
-    deck.write_text(sweep_deck(header, netlist, SEARCH_VDD, tops, rows, codes, SEARCH_TEMP,
-                               "search_top", clocked=False,
-                               trim_pwl=code_steps(codes, SEARCH_VDD, rows)))
-    spice.run_ngspice(deck)
-    table = spice.read_raw(workdir / "search_top.raw", names=RING_NODES)
+    levels = [FULL_SCALE] * len(codes)
+    rows = schedule(levels)
     try:
-        measured = level_frequencies(table, tops, rows)
+        measured = search_run(workdir, header, netlist, "search_top", levels, codes, halves,
+                              trim_pwl=code_steps(codes, SEARCH_VDD, rows))
     except TrimError as error:
         raise TrimError(f"search at 1.8 V: {error}") from None
-    tops = dict(zip(codes, measured))
+    tops = {code: [measured[half][index] for half in halves] for index, code in enumerate(codes)}
 
     # f(0), one run a code
     def bottom(code):
-        return sweep(workdir, header, netlist, SEARCH_VDD, [0.0], codes=[code],
-                     temp=SEARCH_TEMP, name=f"search_bottom{code}", clocked=False)[code][0]
+        try:
+            measured = search_run(workdir, header, netlist, f"search_bottom{code}", [0.0], [code],
+                                  halves)
+        except TrimError as error:
+            raise TrimError(f"search at 0 V, code {code}: {error}") from None
+        return [measured[half][0] for half in halves]
 
-    return choose(tops, bottom)
+    bottoms = {}
+    code, frequencies = choose(tops, lambda code: bottoms.setdefault(code, bottom(code)))
+    if record is not None:
+        for index, half in enumerate(halves):
+            record[half] = (bottoms[code][index], tops[code][index])
+    return code, frequencies

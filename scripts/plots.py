@@ -26,7 +26,7 @@ from PIL.PngImagePlugin import PngInfo  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dunlin import measure, model  # noqa: E402
+from dunlin import measure, model, stimulus  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parents[1]
 RUN     = ROOT / "build" / "signoff" / "dunlin" / "spec"
@@ -35,7 +35,7 @@ CORNERS = ["typical", "slow_cold", "fast_hot"]
 COLORS  = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 
 # levels of the vtof bench
-FULL_SCALE = 1.8
+FULL_SCALE = stimulus.FULL_SCALE
 LEVELS     = 9
 OVERRANGE  = [1.9, 1.98]
 

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from dunlin.measure import (MeasureError, cosine_levels, counts, crossings, duty_cycle,
-                            frequency, harmonic_dbc, harmonics, sample_marks)
+                            farthest, frequency, harmonic_dbc, harmonics, sample_marks,
+                            stage_frequency)
 
 
 def ring_wave(frequency_hz, stop, seed=3):
@@ -60,6 +61,83 @@ def test_frequency_fails_on_a_stopped_ring():
     time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(MeasureError):
         frequency(time, np.full_like(time, 0.4), start=0)
+
+
+# ----------------------------------------------------------------------------
+# Frequency from every ring stage
+# ----------------------------------------------------------------------------
+
+def ring_stages(frequency_hz, stop, phase=0.3, points=400001):
+    """Eight stages 1/16 period apart, each with its own duty cycle."""
+    time = np.linspace(0, stop, points)
+    stages = []
+    for k in range(8):
+        angle = 2 * np.pi * frequency_hz * time + phase - k * np.pi / 8
+        difference = (-1) ** k * np.tanh(4 * np.sin(angle) + 0.3 * (k - 3.5) / 3.5)
+        stages.append((0.5 + difference / 2, 0.5 - difference / 2))
+    return time, stages
+
+
+@pytest.mark.parametrize("phase", np.linspace(0, 2 * np.pi, 7, endpoint=False))
+def test_stage_frequency_from_a_short_window(phase):
+    # 1.1 periods hold one whole period of some stage at any phase
+    time, stages = ring_stages(1.37e6, 2e-6, phase)
+    start = 0.2e-6
+    stop = start + 1.1 / 1.37e6
+    assert stage_frequency(time, stages, start, stop) == pytest.approx(1.37e6, rel=1e-4)
+
+
+def test_stage_frequency_over_many_periods():
+    time, stages = ring_stages(23.4e6, 1e-6)
+    assert stage_frequency(time, stages, 0.1e-6, 0.9e-6) == pytest.approx(23.4e6, rel=1e-5)
+
+
+def test_stage_frequency_ignores_swapped_nodes():
+    time, stages = ring_stages(5e6, 1e-6)
+    swapped = [(ob, o) for o, ob in stages]
+    assert stage_frequency(time, swapped, 0.1e-6, 0.4e-6) == pytest.approx(5e6, rel=1e-4)
+
+
+def test_stage_frequency_fails_under_one_period():
+    time, stages = ring_stages(1.37e6, 2e-6)
+    with pytest.raises(MeasureError):
+        stage_frequency(time, stages, 0.2e-6, 0.2e-6 + 0.9 / 1.37e6)
+
+
+def test_stage_frequency_fails_on_a_stopped_ring():
+    time = np.linspace(0, 1e-6, 1001)
+    high, low = np.full_like(time, 1.0), np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        stage_frequency(time, [(high, low)] * 8, 0, 1e-6)
+
+
+def test_stage_frequency_fails_on_missing_or_garbled_stages():
+    time, stages = ring_stages(5e6, 1e-6)
+    with pytest.raises(MeasureError):
+        stage_frequency(time, [], 0.1e-6, 0.9e-6)
+    with pytest.raises(MeasureError):
+        stage_frequency(time, [(stages[0][0], stages[0][1][:-1])], 0.1e-6, 0.9e-6)
+    garbled = stages[0][0].copy()
+    garbled[5000] = np.nan
+    with pytest.raises(MeasureError):
+        stage_frequency(time, [(garbled, stages[0][1])] + stages[1:], 0.1e-6, 0.9e-6)
+
+
+@pytest.mark.parametrize("values, worst", [
+    ({0: 1.97, 1: 2.02}, 0),
+    ({0: 2.02, 1: 1.97}, 1),
+    ({0: 1.95, 1: 2.03, 2: 2.0}, 0),
+    ({0: 2.0, 1: 2.03, 2: 1.95}, 2),
+])
+def test_farthest_picks_the_worst_in_either_order(values, worst):
+    assert farthest(values, 2.0) == worst
+
+
+def test_farthest_fails_on_missing_or_garbled_values():
+    with pytest.raises(MeasureError):
+        farthest({}, 2.0)
+    with pytest.raises(MeasureError):
+        farthest({0: 1.99, 1: float("nan")}, 2.0)
 
 
 # ----------------------------------------------------------------------------

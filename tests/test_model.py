@@ -75,3 +75,36 @@ def test_band_density_carries_flicker_power():
 def test_band_density_needs_points_in_band():
     with pytest.raises(jitter.JitterError):
         jitter.band_density(np.array([1e7, 1e8]), np.array([1e-12, 1e-12]))
+
+
+# ----------------------------------------------------------------------------
+# Worse half
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values", [{"xp": 43.1, "xn": 41.7}, {"xp": 41.7, "xn": 43.1}])
+def test_worse_half_in_both_orders(values):
+    assert model.worse_half(values, ("xp", "xn"), max) == 43.1
+    assert model.worse_half(values, ("xn", "xp"), min) == 41.7
+
+
+def test_one_half_judges_itself():
+    assert model.worse_half({"xp": -57.2}, ("xp",), max) == -57.2
+
+
+@pytest.mark.parametrize("values", [
+    {"xp": 43.1},
+    {"xp": 43.1, "xn": float("nan")},
+    {"xp": 43.1, "xn": "41.7"},
+    {"xp": 43.1, "xn": None},
+    {"xp": True, "xn": 41.7},
+])
+def test_missing_or_garbled_half_fails(values):
+    with pytest.raises(model.ModelError):
+        model.worse_half(values, ("xp", "xn"), max)
+
+
+def test_worse_half_needs_a_direction():
+    with pytest.raises(model.ModelError):
+        model.worse_half({"xp": 1.0}, ("xp",), sum)
+    with pytest.raises(model.ModelError):
+        model.worse_half({}, (), max)

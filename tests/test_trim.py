@@ -4,7 +4,8 @@
 
 import pytest
 
-from dunlin.trim import TrimError, choose, code_steps, schedule
+from dunlin.trim import (SAMPLE_HALVES, TrimError, choose, code_steps, schedule, search_halves,
+                         sweep_deck)
 
 FMAX = 40e6
 SPAN = 22e6
@@ -85,3 +86,58 @@ def test_code_steps_set_both_bits_of_each_code():
             middle = (measure_start + stop) / 2
             index = max(i for i, time in enumerate(times) if time <= middle)
             assert values[index] == ((code >> bit) & 1) * 1.8
+
+
+# ----------------------------------------------------------------------------
+# Worse half
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_higher_half_at_full_scale_rejects_a_code(swap):
+    pair = [38e6, 41e6][::-1] if swap else [38e6, 41e6]
+    tops = {0: pair, 1: [36e6, 37e6]}
+    bottoms = Bottoms({0: [8e6, 8e6], 1: [8e6, 8e6]})
+    assert choose(tops, bottoms, fmax=FMAX, span=SPAN) == (1, (8e6, 37e6))
+    assert bottoms.asked == [1]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_smaller_span_rejects_a_code(swap):
+    pair = [19e6, 8e6][::-1] if swap else [19e6, 8e6]
+    tops = {0: [39e6, 39e6], 1: [36e6, 37e6]}
+    bottoms = Bottoms({0: pair, 1: [8e6, 9e6]})
+    assert choose(tops, bottoms, fmax=FMAX, span=SPAN) == (1, (8e6, 37e6))
+    assert bottoms.asked == [0, 1]
+
+
+def test_worse_half_is_reported_when_no_code_fits():
+    tops = {0: [39e6, 42e6]}
+    with pytest.raises(TrimError, match="f\\(1.8 V\\) 42.00 MHz"):
+        choose(tops, Bottoms({0: [8e6, 8e6]}), fmax=FMAX, span=SPAN)
+
+
+@pytest.mark.parametrize("low", [[8e6], [8e6, float("nan")], ["8 MHz", 8e6], None])
+def test_missing_or_garbled_half_fails(low):
+    with pytest.raises(TrimError):
+        choose({0: [39e6, 38e6]}, Bottoms({0: low}), fmax=FMAX, span=SPAN)
+
+
+def test_halves_follow_the_seed(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert search_halves() == ("xh",)
+    monkeypatch.setenv("SIGNOFF_SEED", "4")
+    assert search_halves() == ("xp", "xn")
+    assert search_halves("") == ("xh",)
+
+
+def test_sample_search_draws_the_model_benchs_devices():
+    rows = schedule([1.8])
+    search = sweep_deck("header", "netlist", 1.8, [1.8], rows, [0], 27, "search", clocked=False,
+                        trim_pwl=code_steps([0], 1.8, rows), halves=SAMPLE_HALVES)
+    model = sweep_deck("header", "netlist", 1.8, [1.8], rows, [0], None, "halves", probes=True,
+                       halves=SAMPLE_HALVES)
+
+    def instances(deck):
+        return [line.split()[0] for line in deck.splitlines() if line.startswith("x")]
+
+    assert instances(search) == instances(model) == ["xref", "xp", "xn"]

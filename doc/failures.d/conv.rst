@@ -42,3 +42,10 @@ Conversion bench time after the step change
    looser abstol and vntol saved under 3% and were not kept. Shown by the
    sign-off runs of conv at typical before and after, and by 200 ns runs of
    the conversion deck with each setting.
+
+Larger conversion time step saves nothing
+   A largest time step of 0.5 ns in place of 0.2 ns took the conversion
+   transient at typical from 12.4 to 12.1 CPU minutes, because the ring and
+   FDC edges set the step, and moved the ring frequencies by up to 0.4%.
+   The step stays at 0.2 ns. Shown by conv at typical on a copy of the tree
+   with the larger step, against the same bench unchanged.

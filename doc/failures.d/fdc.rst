@@ -107,3 +107,21 @@ Ring locked to the clock at 16 f = 2 f_clk
    to form, so it shows none.
 :Run: Scratch 60 us transient of the reduced deck at slow_cold, and
    ``make finesweep``.
+
+Latch bench decided before its first edge on the shared stimulus
+-----------------------------------------------------------------
+
+:Symptom: With the clock taken from the shared stimulus file, the latch bench
+   failed at 250 mV common mode at slow_cold: the SR hold stayed low through
+   the first falling edge and gave the right decision only one clock later.
+:Cause: The shared clock starts low, so the operating point and the first
+   2 ns were computed with the latch regenerating, where the old bench's
+   clock started high. The .ic held only the SR hold in the opposite
+   decision, and turning the input's sign during the first high phase did
+   not help, because the ring node's 1 Mohm and 10 fF settle in 10 ns.
+:Fix: The .ic also holds the latch's regenerating nodes in the opposite
+   decision, which the low phase keeps, and every check of the bench moved
+   5 ns later with the first falling edge. resolve_ns at slow_cold came back
+   at 1.73 ns against 1.74 ns before.
+:Run: ``signoff sim signoff/dunlin.toml latch --corner slow_cold``, before
+   and after.

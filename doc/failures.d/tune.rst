@@ -157,3 +157,64 @@ HD3 over -52 dBc at 1.62 V
    ``signoff sim signoff/dunlin.toml vtof`` at the three corners, scratch
    reduced-deck sweeps with the bias outputs metered, DC sweeps of the bias
    alone over the supply, and a scratch drift run of try 0 at ff, 125 C.
+
+Shorter level settling bends the V-to-f curve
+   To save CPU time the reduced deck's settling after each level step was cut
+   from 120 ns to 60 ns. At typical the mid-scale frequencies fell by 25 kHz
+   to 40 kHz and hd3_dbc moved from -68.6 dBc to -59.1 dBc, so vt had not
+   settled. The follower cancels most of the conductance at vt, which leaves
+   the node's time constant far longer than the network's alone. The settling
+   stays at 120 ns. Shown by vtof at typical on a copy of the tree with the
+   shorter settling, against the same bench unchanged.
+
+Overrange record from two versions of the bias cell
+   In one run of ``make overrange`` the typical and slow_cold corners started
+   before an edit of the bias cells and fast_hot after it, so the record mixed
+   two circuits (fast_hot's range L fold moved from 1.180 V to 1.296 V and its
+   f(0) from 11.96 MHz to 8.37 MHz). The corners' cells.spice files showed it.
+   scripts/overrange.py now refuses a record whose corners simulated
+   different cell netlists or whose included decks changed during the run.
+   Shown by the second and third runs of ``make overrange``.
+
+Long-channel bias mirrors lower the net conductance at vt
+   The first bias cell with 4 um channels in the output devices and the
+   follower mirror gave a net conductance at vt of 0.065 of the network's own
+   and a follower return ratio of 0.913 at typical, against 0.1 and 0.9. The
+   long devices' own output conductance, which had added to the margin, had
+   fallen. The follower mirror's ratio was cut from 11/12 to 10/12, which
+   gave 0.158 and 0.827. Shown by the bias bench at typical and fast_hot.
+
+Four times the gate load on the shared reference
+   The same cell started in 1290 ns to 1590 ns from rest, against about
+   480 ns, because p carried four times the gate capacitance of both halves'
+   long output devices. The reference current was raised three times (Rs of
+   one unit, xmn1 three times as wide at the same current density), which
+   gave 477 ns to 658 ns. Shown by reference_start_ns of the bias bench at
+   the three corners.
+
+Bias current lost its supply slope at fast_hot
+   With long-channel mirrors the bias current no longer rose with the supply
+   as the short 2 um and 1 um devices had, so at fast_hot (1.98 V) it fell by
+   8.7%, the ring's standing current at 0 V fell from 4.0 uA to 2.7 uA and
+   hd3_dbc from -64.9 dBc to -53.4 dBc. A 1.3 Mohm res_high_po from p to
+   ground (xrp, 0.9 uA at typical, shared by both halves) restores the rise,
+   within 0.1 uA of the old cell at typical and fast_hot, and gave
+   -59.2 dBc. Shown by vtof at fast_hot before and after.
+
+Range windows sized on a stale f(0)
+   The first cut of the shorter ranges deck sized its 0 V windows for
+   4.3 MHz, from 6.19 MHz measured before the bias cell changed, and failed
+   at slow_cold with no whole period in the window at code 3, range H, 0 V.
+   The new bias cell had lowered the slowest f(0) to 4.31 MHz. The windows
+   are now 385 ns, 1.15 periods at 3.0 MHz, 30% under the slowest f(0)
+   measured. Shown by the ranges bench at slow_cold.
+
+Range windows hid a settling error
+   The same cut read fs_ratio 1.9813 at typical. After a trim code change
+   range H at 0 V read 7.4% low at 120 ns, 0.05% low at 400 ns and within
+   0.01% at 600 ns, and after the step from 0.9 V range L at 0 V read 0.5%
+   high at 120 ns and 0.01% at 300 ns. The old deck's 1700 ns windows had
+   averaged the first periods in, as a 0.3% to 0.6% bias. The 0 V segments
+   now settle for 500 ns in range H and 300 ns in range L before their
+   windows. Shown by the ranges bench against a long-window reference deck
+   on the same cells at typical and slow_cold.
