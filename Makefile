@@ -30,11 +30,8 @@ test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
 # Every configuration, whole and side by side, then the open items. The drawn
-# cells' runs are short and fill the cores that conv leaves idle. signoff
-# shares its cores evenly among a configuration's planted faults, and the
-# conv fault needs one core a corner to run in one wave, so it gets nine at
-# least.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 9 ? n : 9 )))
+# cells' runs are short and fill the cores that conv leaves idle.
+SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff:
 	@mkdir -p build/logs

@@ -13,8 +13,10 @@ Dunlin is an open-loop, VCO-based ADC on SKY130 for laser-bias,
 received-power and supply monitors. It converts a pseudo-differential input
 to 50 dB SNDR over a 500 kHz band from a 100 MHz clock. Each input drives one
 half. In each half the input reaches an eight-stage ring oscillator only
-through a res_high_po tuning network, which sets the ring's supply vt, and a
-bias cell feeds vt with a supply-independent current. Eight FDC cells sample
+through a res_high_po tuning network, which sets the ring's supply vt, and
+each half's bias cell feeds vt with a current mirrored from one reference
+that both halves share (dunlin_bias_ref), so that the reference's error
+cancels in the difference. Eight FDC cells sample
 the eight stages at every clock and mark each stage that toggled since the
 previous one. The count of marks in a half is c = 16 f_ring / f_clk, and the
 output is the difference d[n] = c_p - c_n of the two halves. The back-end
@@ -27,8 +29,8 @@ The block diagram below shows one half in full and the other in short.
 
    inp -[200R]-[dunlin_tune]-vt-[dunlin_ring]== o/ob x8 ==[dunlin_fdc x8]-- qp[7:0] --+
                     |     ^ dunlin_bias, dunlin_start          ^                     |
-   range_l, trim1, trim0                  clk -[dunlin_clktree]+               [dunlin_count]
-                    |     v                                    v                     |
+   range_l, trim1, trim0  p -[dunlin_bias_ref]    clk -[dunlin_clktree]+       [dunlin_count]
+                    |     v dunlin_bias, dunlin_start          v                     |
    inn -[200R]-[dunlin_tune]-vt-[dunlin_ring]== o/ob x8 ==[dunlin_fdc x8]-- qn[7:0] --+
                                                                                      |
                                                            y[21:0], valid <--[dunlin_sinc3 /50]
@@ -51,9 +53,15 @@ following pins. Static inputs are 1.8 V CMOS levels.
    * - Pin
      - Direction
      - Function
-   * - vdd, vss
+   * - vdd_ref, vdd_core_p, vdd_core_n, vdd_fdc_p, vdd_fdc_n, vdd_clk
      - supply
-     - 1.62 V to 1.98 V
+     - 1.62 V to 1.98 V, all joined to one supply on the chip; one pin per
+       block group (shared bias reference, each half's analog core, each
+       half's FDC cells, clock tree) so that each group's current can be
+       metered
+   * - vss
+     - supply
+     - ground
    * - inp, inn
      - analog in
      - range H 0 V to 1.8 V, range L 0 V to 0.9 V, each behind a 200 ohm

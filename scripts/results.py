@@ -232,7 +232,8 @@ CORNER_COLUMNS = [("trim_code", "{:.0f}"), ("sndr_db", "{:.1f}"), ("hd2_dbc", "{
                   ("hd3_dbc", "{:.1f}"), ("jitter_ps_rms", "{:.1f}"), ("network_pa_rthz", "{:.2f}"),
                   ("full_scale_counts", "{:.3f}")]
 SAMPLE_COLUMNS = [("trim_code", "{:.0f}"), ("sndr_db", "{:.1f}"), ("hd2_dbc", "{:.1f}"),
-                  ("hd3_dbc", "{:.1f}"), ("offset_pct", "{:+.1f}")]
+                  ("hd3_worst_dbc", "{:.1f}"), ("fmax_worst_mhz", "{:.2f}"), ("span_worst_mhz", "{:.2f}"),
+                  ("offset_pct", "{:+.1f}")]
 
 
 def model_figures(spec, run):
@@ -256,7 +257,7 @@ def model_rows(spec, runs, columns, extra=None):
         missing = [name for name, _ in columns if name not in figures]
         if missing:
             raise ResultsError(f"model run {run} lacks {', '.join(missing)}")
-        lines.append(f"   * - {run.replace('typical_sample_', 'sample ')}")
+        lines.append(f"   * - {run.replace('_sample_', ' sample ')}")
         lines += [f"     - {form.format(figures[name])}" for name, form in columns]
         if extra:
             lines.append(f"     - {extra(figures)}")
@@ -266,7 +267,11 @@ def model_rows(spec, runs, columns, extra=None):
 def model_tables(values):
     """The datasheet's tables of the model bench at the corners and samples."""
     spec = Path(values).resolve().parent
-    samples = sorted(folder.name for folder in (spec / "model").glob("typical_sample_*"))
+    def order(name):
+        corner, number = name.split("_sample_")
+        return MODEL_CORNERS.index(corner), int(number)
+
+    samples = sorted((folder.name for folder in (spec / "model").glob("*_sample_*")), key=order)
     if not samples:
         raise ResultsError(f"no model samples under {spec / 'model'}")
     corners = "\n".join(
@@ -278,9 +283,9 @@ def model_tables(values):
         ["", ".. end of model corners"])
     halves = "\n".join(
         [".. model samples: written by scripts/results.py", "", ".. list-table::",
-         "   :header-rows: 1", "   :widths: 16 10 12 12 12 14 24", "",
-         *header(["Sample", "Code", "SNDR (dB)", "HD2 (dBc)", "HD3 (dBc)", "Offset (% FS)",
-                  "f(0), P and N half (MHz)"])] +
+         "   :header-rows: 1", "   :widths: 18 7 9 9 11 10 10 10 16", "",
+         *header(["Sample", "Code", "SNDR (dB)", "HD2 (dBc)", "Worse HD3 (dBc)", "Worse fmax (MHz)",
+                  "Worse span (MHz)", "Offset (% FS)", "f(0), P and N half (MHz)"])] +
         model_rows(spec, samples, SAMPLE_COLUMNS,
                    lambda figures: f"{figures['c0_p'] / 1e6:.1f} and {figures['c0_n'] / 1e6:.1f}") +
         ["", ".. end of model samples"])

@@ -57,3 +57,13 @@ HD2 with mismatched halves
    ``signoff sim signoff/dunlin.toml model`` at typical and at fast_hot,
    five samples each, and by scratch operating points of two tuning networks
    and bias cells at a held vt with the typical samples' headers.
+
+Model V-to-f with the clock held moves HD3
+   To save CPU time in the mismatch samples, the model bench's V-to-f sweep
+   was run with the clock held high, as the trim search runs. At typical
+   that cut the nominal run from 194 s to 144 s, but the worse half's HD3
+   moved from -65.1 dBc to -70.8 dBc and SNDR from 62.6 dB to 64.6 dB,
+   because the clocked latches' kickback bends the curve that the model
+   takes. The model's V-to-f keeps the running clock. Shown by the model
+   bench at typical with two samples, on a copy of the tree with the clock
+   held, against the same bench unchanged.

@@ -126,6 +126,7 @@ The following sweeps run outside CI and write their records to doc/.
 | `make startup-mismatch` | startup on 5 fixed mismatch samples at typical and slow_cold | doc/startup_mismatch.rst |
 | `make kickback` | slow_cold ring with its latches clocked and held | doc/kickback.rst |
 | `make finesweep` | slow_cold ring in fine input steps around 16 f = 1.5 and 2 f_clk, against the model | doc/finesweep.rst |
+| `make overrange` | both ranges from 0 V to 1.98 V at the three corners, with the searched code, and the input at which each reaches 50 MHz, where the count folds | doc/overrange.rst |
 | `make plots` | the datasheet's V-to-f and spectrum plots from the last sign-off run | doc/img/ |
 
 doc/runtimes.rst gives the CPU time of every bench and the wall time of CI.
@@ -134,9 +135,11 @@ doc/runtimes.rst gives the CPU time of every bench and the wall time of CI.
 
 Every resistor of the tuning network is a res_high_po unit u of 1 um by 190 um (about 62 kohm at typical), and a = 2u. Rx joins vin to vt through its midpoint tx, and Ry joins vin to vt through its midpoint m, which an NMOS grounds in range H. The trim shunts hang from tx and from m alike (S1 = 2u on trim1, S0 = 4u on trim0), each switched at its grounded end, so the code scales the input weight, and with it the span, by 1, 0.889, 0.8 and 0.727 for codes 0 to 3. A shunt r at a tap lowers the weight to 1/(2u + u^2/r) and the leg's own conductance at vt by the same amount. Rz, which loads vt in range L, is therefore 2u plus the dual segments u/2 and u/4, each shorted while its bit is 0, so that both ranges keep one conductance at vt and range L exactly twice the input weight at every code. Every range and trim switch sits at a grounded end or below 0.4 V.
 
-The bias cell feeds vt with a supply-independent current, and a follower of vt mirrored back into vt cancels most of the network's conductance, so the ring is tuned in current mode. The start leak (dunlin_start) pulls o0 off the ring's symmetric midpoint, so that the ring starts from rest.
+Each half's bias (dunlin_bias) feeds vt with a mirrored copy of a Vgs/R reference current, and a follower of vt mirrored back into vt cancels most of the network's conductance, so the ring is tuned in current mode. One reference (dunlin_bias_ref) serves both halves through its gate line p, so its error is common to them and cancels in the difference count. At 0 V the ring carries the bias current less the network's, so a bias error reaches f(0) about six times larger, and each half's output devices and follower mirror are long devices (L = 4 um) sized for about 0.55% of the bias current at 1 sigma. A 1.3 Mohm res_high_po from p to ground gives the reference current a small rise with the supply, which holds the ring's standing current at fast_hot. The start leak (dunlin_start) pulls o0 off the ring's symmetric midpoint, so that the ring starts from rest.
 
-The trim code is chosen once per process at 27 C and 1.80 V by every bench that needs it. The search measures f(1.8 V) of every code in one transient that steps the code, then f(0) of the codes whose f(1.8 V) is at most 40.5 MHz, lowest first, and keeps the first whose span is at least 22 MHz. The lowest code has the widest span and the least trim conductance at vt. The clock is held high in the search, which moved the ring frequency by under 0.01% against a running clock.
+The half's analog core (tuning network, bias, ring, start leak and wire loads) is one subcircuit, cells/dunlin_core.spice, used by dunlin_half, the reduced V-to-f deck (benches/vtof_half.spice) and the noise deck. Every deck includes benches/stimulus.spice, which holds the supply, the 50 ohm clock drive, the 200 ohm input sources, the static pins and their constants; dunlin/stimulus.py reads the constants from it. dunlin_adc has one supply pin per block group (reference, each half's core and FDC cells, clock tree), so conv meters each group's power.
+
+The trim code is chosen once per process at 27 C and 1.80 V by every bench that needs it. The search measures f(1.8 V) of every code in one transient that steps the code, then f(0) of the codes whose f(1.8 V) is at most 40.5 MHz, lowest first, and keeps the first whose span is at least 22 MHz. In a mismatch sample both halves are simulated in the search's decks and a code is kept only if the worse half meets the window (the higher f(1.8 V) and the smaller span); a nominal run, whose halves are equal, simulates one. The lowest code has the widest span and the least trim conductance at vt. The clock is held high in the search, which moved the ring frequency by under 0.01% against a running clock.
 
 ## 4. Layout
 
@@ -147,7 +150,7 @@ One half's dunlin_tune and dunlin_ring are drawn by the klayout.db scripts in la
 
 ## 5. Model and back-end
 
-The real-number model cells/dunlin_model.sv accumulates each ring's phase from a fourth-order V-to-f polynomial of its half, adds an independent timing error at every stage transition, and marks the stages as the FDC cells do. The model bench fits the polynomials on the reduced deck at each corner with the searched code (both halves in a mismatch sample), estimates the jitter from .noise on one stage at its trip point and from the current noise at vt, and drives the model with a coherent -1 dBFS tone at 149.5 kHz, whose difference stream gives sndr_db, hd2_dbc and hd3_dbc. ngspice devices are silent in a transient, so the jitter term is an estimate. conv fits its own polynomial at its corner and prints model_error_pct, the model against the transistors' mean counts in percent of full scale.
+The real-number model cells/dunlin_model.sv accumulates each ring's phase from a fourth-order V-to-f polynomial of its half, adds an independent timing error at every stage transition, and marks the stages as the FDC cells do. The model bench fits the polynomials on the reduced deck at each corner with the searched code, from nine cosine-spaced levels over 0 V to 1.8 V (both halves in a mismatch sample), also measures 1.9 V and 1.98 V, and prints the worse half's fmax, span, HD3 and overrange frequency for the rows judged over mismatch. It estimates the jitter from .noise on one stage at its trip point and from the current noise at vt, and drives the model with a coherent -1 dBFS tone at 149.5 kHz, whose difference stream gives sndr_db, hd2_dbc and hd3_dbc. ngspice devices are silent in a transient, so the jitter term is an estimate. conv fits its own polynomial at its corner and prints model_error_pct, the model against the transistors' mean counts in percent of full scale.
 
 cells/dunlin_count.sv registers the difference of the halves' mark counts, and cells/dunlin_sinc3.sv decimates it by 50 (22-bit output, valid strobe, synchronous reset); cells/dunlin_backend.sv joins the two. The logic bench runs a self-checking Icarus testbench around the model with a reset test, and the flow bench takes count and sinc3 through the stock OpenROAD flow for sky130hd (flow/, build under build/flow/) and times the routed block at the slow and fast corners with a 5% derate. doc/datasheet.rst gives every figure with its source.
 
