@@ -416,8 +416,11 @@ The window's bounds come from the measured drift of frequency with
 temperature and supply, so that the chosen code holds ring_fmax at fast_hot
 and ring_span at slow_cold. Every bench runs the same search on its own
 corner's process models at 27 C and 1.80 V, and the searched code was 0 for
-the typical and slow processes and 1 for the fast one in every run. Mismatch
-samples of one process can choose another code, as parts will on a tester.
+the typical and slow processes and 1 for the fast one in every nominal run.
+A part has one code for both halves, so in a mismatch sample the search
+reads both halves and keeps a code only if the worse half meets the window:
+the higher f(1.8 V) and the smaller span. Mismatch samples of one process
+can choose another code, as parts will on a tester.
 
 6. V-to-f curves
 ================
@@ -444,7 +447,9 @@ running value, and the noise current into its output gives the stage's part
 as a charge over one transition time against the charging current. The noise
 current into vt, from the bias cell and the tuning network's resistors,
 referred to the input through the network's conductance and the curve's
-slope, gives the network's part. Each is taken as white at the level that
+slope, gives the network's part. The shared reference's share of that
+current is common to both halves on the chip, but the estimate takes all of
+it as each half's own. Each is taken as white at the level that
 carries its power over the band, and the model adds the sum as an
 independent timing error at every transition, so the ring's phase error is a
 random walk. The bench checks that the network's resistors make at least 4kT

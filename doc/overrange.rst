@@ -41,25 +41,25 @@ corner and range.
 =========  =====  =========  ====================  ================  ============  ================
 Corner     Range  Trim code  f at full scale, MHz  f at 1.98 V, MHz  Fold input    Bracket
 =========  =====  =========  ====================  ================  ============  ================
-typical    H      0          39.06                 41.67             above 1.98 V
-typical    L      0          39.04                 67.16             1.297 V       1.26 V to 1.32 V
-slow_cold  H      0          33.81                 36.01             above 1.98 V
-slow_cold  L      0          33.82                 56.93             1.620 V       1.62 V to 1.68 V
-fast_hot   H      1          38.69                 41.53             above 1.98 V
-fast_hot   L      1          38.59                 66.96             1.296 V       1.26 V to 1.32 V
+typical    H      0          38.99                 41.64             above 1.98 V
+typical    L      0          39.00                 67.15             1.298 V       1.26 V to 1.32 V
+slow_cold  H      0          32.21                 34.42             above 1.98 V
+slow_cold  L      0          32.19                 55.68             1.694 V       1.68 V to 1.74 V
+fast_hot   H      1          41.73                 44.42             above 1.98 V
+fast_hot   L      1          41.60                 69.22             1.197 V       1.14 V to 1.20 V
 =========  =====  =========  ====================  ================  ============  ================
 
-Range H stays under 50 MHz up to 1.98 V at every corner, with at most 41.67
+Range H stays under 50 MHz up to 1.98 V at every corner, with at most 44.42
 MHz, so its count never folds.
 
-Range L folds at every corner, first at 1.296 V at fast_hot, above its 0.9 V
+Range L folds at every corner, first at 1.197 V at fast_hot, above its 0.9 V
 full scale. Between full scale and the fold the count still rises with the
 input, and above the fold an input reads as a valid lower value.
 
 An earlier scratch sweep of the reduced deck in range L, with its own searched
 codes, gave fold inputs of 1.34 V at typical, 1.71 V at slow_cold and 1.18 V at
-fast_hot. The fold inputs above differ from it by -0.043 V at typical, -0.090 V
-at slow_cold and +0.116 V at fast_hot.
+fast_hot. The fold inputs above differ from it by -0.042 V at typical, -0.016 V
+at slow_cold and +0.017 V at fast_hot.
 
 4. Future work
 ==============
@@ -71,7 +71,7 @@ marks in the back-end. It is not part of the present design.
 5. Source
 =========
 
-The record comes from ``make overrange`` at commit bab0304 with uncommitted
+The record comes from ``make overrange`` at commit a8b2fb4 with uncommitted
 changes, run on 2026-12-23. It was simulated from the reduced deck with the
 drawn tuning network and ring extracted and every other block as schematic. The
 script ran, for each corner:

@@ -67,3 +67,19 @@ Model V-to-f with the clock held moves HD3
    takes. The model's V-to-f keeps the running clock. Shown by the model
    bench at typical with two samples, on a copy of the tree with the clock
    held, against the same bench unchanged.
+
+Planted ring wire slip gives no figure
+   In the whole CI run of commit a8b2fb4 the faults check failed on
+   fault_circuit_model, which types the wire load on o3 as 2.4 pF in place
+   of 2.4 fF. Stage 3 then slows the ring so far that the trim search's
+   window at 1.8 V holds no whole period, the model bench stops with an
+   error at every corner, and sign-off counts a run with no value as no
+   catch. The slip is found, but by no moved figure of the model. The case
+   stays in and stands in signoff/pending. A second slip, the lost line of
+   the shared reference's supply-slope resistor xrp, keeps the ring running
+   and moves the model's figures: on a copy of the tree the model bench gave
+   SNDR 47.8 dB and HD3 -48.0 dBc at fast_hot against the 50 dB row, and
+   61.9 dB and 59.0 dB at typical and slow_cold. It is planted as
+   fault_circuit_reference. Shown by that CI run and by
+   ``signoff sim signoff/dunlin.toml model --samples 0`` at the three corners
+   on the copy.
