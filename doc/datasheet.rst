@@ -122,7 +122,13 @@ three sign-off corners bound.
    * - Input, range H
      - 0 V
      - 1.8 V
-     - overrange to 1.98 V stays monotonic
+     - overrange to 1.98 V stays monotonic at every corner
+   * - Input, range L
+     - 0 V
+     - 0.9 V
+     - monotonic up to 1.197 V at fast_hot, 1.298 V at typical and
+       1.694 V at slow_cold, where the ring reaches 50 MHz and the count
+       folds
    * - Source resistance at each input
      - 200 ohm
      - 200 ohm
@@ -131,6 +137,12 @@ three sign-off corners bound.
 The corners are typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
 resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, resistors
 and capacitors low).
+
+The overrange limits come from ``make overrange`` at commit a8b2fb4
+(Overrange, section 3), which swept the reduced deck with the searched code
+from 0 V to 1.98 V and interpolated each fold between levels 0.06 V apart.
+Above the fold, an input in range L reads as a valid lower value; no flag
+marks it yet.
 
 4. Electrical characteristics
 =============================
@@ -622,7 +634,9 @@ estimated.
        for such a lock to form (Fine input sweep).
    * - Range L
      - Covered by the ranges bench's full-scale ratio at every code. The
-       conversion and the model run range H only.
+       conversion and the model run range H only. Above 1.197 V in at
+       fast_hot the count folds back into range, and no flag marks it
+       (section 3).
    * - Drawn parts
      - Only one half's tuning network and ring are drawn. The FDC cells,
        bias cell, start leak and clock tree are schematics with estimated
