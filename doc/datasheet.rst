@@ -158,7 +158,7 @@ Icarus and from the routed decimator.
 
 .. characteristics: written by scripts/results.py
 
-The figures below come from the last whole run of CI (bash .ci/run in a fresh clone with an empty HOME, commit e39515c), one line per row of the specification
+The figures below come from the last whole run of CI (bash .ci/run in a fresh clone with an empty HOME, commit 8ef5c26), one line per row of the specification
 and of the design's own bounds. The worst figure is the one nearest its limit.
 
 .. list-table::
@@ -176,48 +176,48 @@ and of the design's own bounds. The worst figure is the one nearest its limit.
    * - conversion_typical
      - Five DC levels at typical, least rise of mean difference count
      - at least 0.5 count
-     - 1.7
-     - 1.7
+     - 1.725
+     - 1.725
      - typical
      - schematic, ring and tune extracted
      - met
    * - conversion
      - Five DC levels, least rise of mean difference count
      - at least 0.5 count
-     - 1.7
-     - 1.45
+     - 1.725
+     - 1.475
      - slow_cold
      - schematic, ring and tune extracted
      - met
    * - model_agreement
      - Model against transistors, worst mean-count error per level
      - at most 1.5 %FS
-     - 0.5673
-     - 0.5673
-     - typical
+     - 0.5615
+     - 0.6617
+     - slow_cold
      - schematic, ring and tune extracted
      - met
    * - power
      - Power at mid-scale, both halves, FDC, clock tree and inputs
      - at most 600 uW
-     - 455.1
-     - 455.1
+     - 518.4
+     - 518.4
      - typical
      - schematic, ring and tune extracted
      - met
    * - hd3
      - Single-half static V-to-f HD3 at full scale, range H
      - at most -52 dBc
-     - -68.03
-     - -61.62
+     - -61.79
+     - -59.21
      - fast_hot
      - schematic, ring and tune extracted
      - met
    * - ring_fmax
      - Highest ring frequency over the input range
      - at most 45 MHz
-     - 38.8
-     - 42.22
+     - 39.08
+     - 41.79
      - fast_hot
      - schematic, ring and tune extracted
      - met
@@ -225,31 +225,31 @@ and of the design's own bounds. The worst figure is the one nearest its limit.
      - Ring frequency span over the whole input range
      - at least 20 MHz
      - not run
-     - 23.07
+     - 23.62
      - slow_cold
      - schematic, ring and tune extracted
      - met
    * - startup
      - Ring start-up from rest and from its latched states
      - at most 1000 ns
-     - 316.6
-     - 332.9
-     - fast_hot
+     - 376.9
+     - 652.1
+     - slow_cold
      - schematic, ring and tune extracted
      - met
    * - range_ratio
      - Range H to range L full-scale ratio
      - 1.94 to 2.06
+     - 1.99
      - 1.985
-     - 1.985
-     - typical
+     - fast_hot
      - schematic, ring and tune extracted
      - met
    * - range_ratio_mismatch
      - Range H to range L full-scale ratio, mismatch samples
      - 1.94 to 2.06
-     - mean 1.987
-     - 1.983
+     - mean 1.99
+     - 1.984
      - typical sample 6
      - schematic, ring and tune extracted
      - met
@@ -257,34 +257,34 @@ and of the design's own bounds. The worst figure is the one nearest its limit.
      - Sampling latch resolves 10 mV
      - at most 3 ns
      - not run
-     - 1.74
+     - 1.734
      - slow_cold
      - schematic
      - met
    * - sndr
      - SNDR, -1 dBFS at 150 kHz in 500 kHz, range H
      - at least 50 dB
-     - 59.79
-     - 58.96
+     - 62.57
+     - 58.12
      - fast_hot
      - model
      - met
    * - sndr_typical
      - SNDR at typical, -1 dBFS at 150 kHz in 500 kHz
      - at least 58 dB
-     - 59.79
-     - 59.79
+     - 62.57
+     - 62.57
      - typical
      - model
      - met (stretch)
    * - hd2_mismatch
      - HD2 with mismatched halves
      - at most -55 dBc
-     - mean -66.44
-     - -54.21
+     - mean -75.86
+     - -64.98
      - typical sample 5
      - model
-     - unmet (stretch)
+     - met (stretch)
    * - logic_bench
      - Self-checking bench around the model, failed checks
      - at most 0
@@ -336,73 +336,105 @@ and of the design's own bounds. The worst figure is the one nearest its limit.
    * - start_leak
      - Start leak current against the ring current, at 0 V and 1.8 V
      - at most 5 %
-     - 1.551
-     - 2.714
+     - 1.568
+     - 2.586
      - slow_cold
+     - schematic, ring and tune extracted
+     - met
+   * - sndr_mismatch
+     - SNDR with mismatched halves, -1 dBFS at 150 kHz in 500 kHz
+     - at least 50 dB
+     - mean 59.96
+     - 57.57
+     - fast_hot sample 2
+     - model
+     - met
+   * - fmax_mismatch
+     - Highest ring frequency of either half over the input range, mismatch samples
+     - at most 45 MHz
+     - mean 41.82
+     - 42.01
+     - fast_hot sample 1
+     - schematic, ring and tune extracted
+     - met
+   * - span_mismatch
+     - Smaller ring frequency span of the halves, mismatch samples
+     - at least 20 MHz
+     - mean 23.52
+     - 23.43
+     - slow_cold sample 2
+     - schematic, ring and tune extracted
+     - met
+   * - hd3_mismatch
+     - Larger single-half static V-to-f HD3 of the halves, mismatch samples
+     - at most -52 dBc
+     - mean -58.21
+     - -55.34
+     - fast_hot sample 5
      - schematic, ring and tune extracted
      - met
    * - bias_conductance
      - Least net conductance at vt over the network's own, every code and range
      - at least 0.1
-     - 0.1813
-     - 0.1271
+     - 0.1577
+     - 0.1456
      - fast_hot
      - schematic, ring and tune extracted
      - met
    * - bias_conductance_mismatch
      - Net conductance at vt over the network's own, mismatch samples
      - at least 0.1
-     - mean 0.1814
-     - 0.123
+     - mean 0.1588
+     - 0.1548
      - typical sample 2
      - schematic, ring and tune extracted
      - met
    * - bias_hysteresis
      - Ring frequency, ramp up against ramp down, share of the span
      - at most 0.1 %
-     - 0.04213
-     - 0.04213
-     - typical
+     - 0.0109
+     - 0.02116
+     - fast_hot
      - schematic, ring and tune extracted
      - met
    * - bias_hysteresis_vt
      - vt, ramp up against ramp down
      - at most 500 uV
-     - 28.02
-     - 28.02
-     - typical
+     - 13.04
+     - 40.11
+     - fast_hot
      - schematic, ring and tune extracted
      - met
    * - bias_reference_margin
      - Phase margin of the Vgs/R reference loop
      - at least 60 deg
-     - 76.32
-     - 74.86
-     - slow_cold
+     - 77.26
+     - 77.26
+     - typical
      - schematic, ring and tune extracted
      - met
    * - bias_follower_gain
      - Peak return ratio of the follower loop at vt, ring left out
      - at most 0.9
-     - 0.8379
-     - 0.8841
+     - 0.8268
+     - 0.8331
      - fast_hot
      - schematic, ring and tune extracted
-     - met
-   * - dunlin_tune: hd3
-     - Single-half static V-to-f HD3 at full scale, range H, drawn tuning network
-     - at most -52 dBc
-     - -64.58
-     - -62.79
-     - fast_hot
-     - extracted
      - met
    * - dunlin_ring: ring_span
      - Ring frequency span over the whole input range, drawn ring
      - at least 20 MHz
      - not run
-     - 23.08
+     - 23.63
      - slow_cold
+     - extracted
+     - met
+   * - dunlin_tune: hd3
+     - Single-half static V-to-f HD3 at full scale, range H, drawn tuning network
+     - at most -52 dBc
+     - -62.64
+     - -58.61
+     - fast_hot
      - extracted
      - met
 
@@ -439,7 +471,9 @@ can choose another code, as parts will on a tester.
 
 The figure below gives the ring frequency of one half against its input at
 the three corners, with the searched code, as measured by the vtof bench
-(points) and as fitted by the model bench (lines).
+(points) and as fitted by the model bench (lines). This plot and the
+spectrum of section 7 were written by scripts/plots.py from the run named in
+section 4.
 
 .. image:: img/vtof_corners.png
 
@@ -492,85 +526,189 @@ minus that at -1.8 V, with the searched code.
      - Full scale (counts)
    * - typical
      - 0
-     - 59.8
-     - -90.4
-     - -68.8
-     - 20.8
-     - 8.04
-     - 8.813
+     - 62.6
+     - -101.5
+     - -65.1
+     - 9.4
+     - 3.61
+     - 8.907
    * - slow_cold
      - 0
-     - 59.6
-     - -89.0
-     - -73.9
-     - 26.1
-     - 7.60
-     - 7.375
+     - 61.3
+     - -91.8
+     - -62.9
+     - 11.0
+     - 3.34
+     - 7.556
    * - fast_hot
      - 1
-     - 59.0
-     - -85.0
-     - -71.7
-     - 22.5
-     - 8.68
-     - 9.685
+     - 58.1
+     - -90.5
+     - -59.0
+     - 10.7
+     - 3.98
+     - 9.552
 
 .. end of model corners
 
 The halves of a corner run are equal, so HD2 and the offset cancel there.
-With mismatched halves they do not. The next table gives the five typical
-samples of the same run, with the untrimmed offset, the difference count at
-zero differential input in percent of full scale. The trim sets the span and
+With mismatched halves they do not. The next table gives the fifteen
+mismatch samples of the same run, five at each corner, with the worse
+half's static figures from the bench's V-to-f levels and the untrimmed
+offset, the difference count at zero differential input in percent of full
+scale. The trim sets the span and
 leaves the offset, which the system must remove.
 
 .. model samples: written by scripts/results.py
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 10 12 12 12 14 24
+   :widths: 18 7 9 9 11 10 10 10 16
 
    * - Sample
      - Code
      - SNDR (dB)
      - HD2 (dBc)
-     - HD3 (dBc)
+     - Worse HD3 (dBc)
+     - Worse fmax (MHz)
+     - Worse span (MHz)
      - Offset (% FS)
      - f(0), P and N half (MHz)
-   * - sample 1
+   * - typical sample 1
      - 0
-     - 57.4
-     - -65.2
-     - -68.8
-     - -8.5
-     - 8.2 and 13.0
-   * - sample 2
-     - 1
-     - 59.5
-     - -91.7
-     - -68.4
-     - +9.4
-     - 13.8 and 9.1
-   * - sample 3
+     - 61.6
+     - -72.3
+     - -60.7
+     - 39.34
+     - 27.66
+     - -0.8
+     - 11.2 and 11.7
+   * - typical sample 2
      - 0
-     - 56.8
-     - -61.6
+     - 61.9
      - -70.8
-     - -9.7
-     - 7.9 and 13.2
-   * - sample 4
-     - 1
-     - 56.7
-     - -59.5
-     - -70.0
-     - +11.2
-     - 13.1 and 7.6
-   * - sample 5
+     - -63.1
+     - 39.40
+     - 27.66
+     - +0.7
+     - 11.7 and 11.4
+   * - typical sample 3
      - 0
-     - 53.4
-     - -54.2
-     - -73.7
-     - +11.6
-     - 12.6 and 6.5
+     - 61.7
+     - -89.3
+     - -61.5
+     - 39.25
+     - 27.75
+     - +1.4
+     - 11.5 and 10.7
+   * - typical sample 4
+     - 0
+     - 60.9
+     - -81.9
+     - -59.7
+     - 39.04
+     - 27.76
+     - -0.4
+     - 11.1 and 11.3
+   * - typical sample 5
+     - 0
+     - 61.2
+     - -65.0
+     - -62.8
+     - 38.64
+     - 27.71
+     - +0.4
+     - 10.9 and 10.6
+   * - slow_cold sample 1
+     - 0
+     - 60.0
+     - -87.1
+     - -59.8
+     - 32.53
+     - 23.47
+     - -0.9
+     - 8.6 and 9.1
+   * - slow_cold sample 2
+     - 0
+     - 60.1
+     - -70.3
+     - -60.4
+     - 32.67
+     - 23.43
+     - +0.9
+     - 9.2 and 8.8
+   * - slow_cold sample 3
+     - 0
+     - 61.7
+     - -81.9
+     - -60.3
+     - 32.47
+     - 23.55
+     - +1.9
+     - 8.9 and 8.0
+   * - slow_cold sample 4
+     - 0
+     - 60.3
+     - -78.9
+     - -59.5
+     - 32.25
+     - 23.57
+     - -0.4
+     - 8.5 and 8.7
+   * - slow_cold sample 5
+     - 0
+     - 60.5
+     - -80.1
+     - -59.9
+     - 31.80
+     - 23.56
+     - +0.5
+     - 8.2 and 7.9
+   * - fast_hot sample 1
+     - 1
+     - 58.4
+     - -72.8
+     - -57.3
+     - 42.01
+     - 29.66
+     - -0.7
+     - 11.9 and 12.3
+   * - fast_hot sample 2
+     - 1
+     - 57.6
+     - -68.1
+     - -55.8
+     - 42.01
+     - 29.66
+     - +0.6
+     - 12.3 and 12.0
+   * - fast_hot sample 3
+     - 1
+     - 57.9
+     - -66.8
+     - -57.7
+     - 41.93
+     - 29.74
+     - +1.2
+     - 12.2 and 11.5
+   * - fast_hot sample 4
+     - 1
+     - 57.9
+     - -81.3
+     - -56.0
+     - 41.75
+     - 29.76
+     - -0.4
+     - 11.7 and 11.9
+   * - fast_hot sample 5
+     - 1
+     - 57.6
+     - -75.1
+     - -55.3
+     - 41.41
+     - 29.71
+     - +0.4
+     - 11.7 and 11.4
 
 .. end of model samples
 
@@ -604,8 +742,8 @@ netlists.
 10. Limitations
 ===============
 
-Every row of the specification is met in the run named in section 4, apart
-from the stretch row below. The following are not met, not covered or only
+Every row of the specification, the stretch rows included, is met in the
+run named in section 4. The following are not met, not covered or only
 estimated.
 
 .. list-table::
@@ -614,16 +752,16 @@ estimated.
 
    * - Item
      - What holds
-   * - HD2 with mismatched halves (stretch)
-     - Missed in one of five typical samples, which gave -54.2 dBc
-       against -55 dBc (section 7). The ring's standing current at
-       0 V is the small difference of the bias cell's current and the
-       network's, so the bias cell's mismatch spreads f(0) between the
-       halves. No row bounds SNDR under mismatch. Five samples at fast_hot,
-       run outside sign-off, gave 45.3 dB to 53.8 dB.
+   * - Mismatch
+     - Judged over five fixed-seed samples at each corner (section 7),
+       with SNDR from 57.6 dB to 61.9 dB and HD2 at -65.0 dBc at most at
+       typical. Five samples bound no yield figure. The ring's standing
+       current at 0 V is the small difference of the bias current and the
+       network's, so the bias cell's matching still sets HD2 and the offset.
    * - Untrimmed offset
-     - Up to about 12% of full scale between the halves under mismatch
-       (section 7). The trim does not remove it.
+     - Up to 1.9% of full scale between the halves under mismatch, in the
+       fifteen samples of section 7 (about 12% before the bias was
+       matched). The trim does not remove it.
    * - Noise
      - ngspice devices are silent in a transient, so no transistor run
        shows noise. The jitter term is an estimate from .noise (section 7).
@@ -639,8 +777,9 @@ estimated.
        (section 3).
    * - Drawn parts
      - Only one half's tuning network and ring are drawn. The FDC cells,
-       bias cell, start leak and clock tree are schematics with estimated
-       wire loads, and the top cell is not drawn.
+       the bias reference, each half's bias cell, the start leak and the
+       clock tree are schematics with estimated wire loads, and the top
+       cell is not drawn.
    * - Routed decimator
      - Timed and checked by the flow's own routing and antenna reports.
        Its GDS was not run through the kit's DRC or LVS, because the flow's
@@ -649,5 +788,7 @@ estimated.
      - Spread by 3 to 6 points next to the start leak, printed by vtof and
        bounded by no row.
    * - Bias conductance under mismatch
-     - Held at 0.1 of the network's own at typical. At fast_hot, 20
-       scratch draws reached 0.082.
+     - Held at 0.1 of the network's own in the typical samples of
+       section 4. Twenty scratch draws at fast_hot reached 0.082 with the
+       bias cell before its matching was improved; no draws at fast_hot
+       were run with the present cell.

@@ -338,10 +338,182 @@ row. The table gives each in the same form as section 1.
        one of five typical samples, and in five samples at fast_hot, run
        outside sign-off, -45.8 dBc with SNDR down to 45.3 dB.
      - Serious
-     - Open. The ring's standing current at 0 V is the difference of the
-       bias cell's 29 uA and the network's 25 uA at vt, so one standard
-       deviation of the bias current (4.1%) moves f(0) by about a quarter
-       (Failures, section 5). No row bounds SNDR under mismatch, and the
-       stretch row hd2_mismatch stays printed as missed.
-     - model bench, row hd2_mismatch (stretch, five samples), and
-       signoff/pending
+     - Closed by DR-27 (section 5). The ring's standing current at 0 V is
+       the difference of the bias cell's 29 uA and the network's 25 uA at
+       vt, so one standard deviation of the bias current (4.1%) moved f(0)
+       by about a quarter. In the whole CI run of commit 8ef5c26 the five
+       samples at each corner gave SNDR from 57.6 dB to 61.9 dB, HD2 of
+       -65.0 dBc at most (typical sample 5; -66.8 dBc at most at fast_hot)
+       and an untrimmed offset of 1.9% of full scale at most, against
+       -54.2 dBc at typical, -45.8 dBc at fast_hot and about 12% before.
+     - model bench, rows sndr_mismatch and hd2_mismatch
+
+5. Findings of the fourth review
+================================
+
+The whole specification as built was read from its netlists with the kit's
+matching constants, and from a clean-clone CI run beside ten held-out
+mismatch draws of the model bench at fast_hot and eight at slow_cold. The
+revised plan was then read once more against its budgets. The table gives
+each finding in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-27
+     - At 0 V the ring's standing current (about 4.6 uA) is the bias
+       current (29 uA) less the network's (25 uA), so a bias error reaches
+       f(0) about six times larger. The follower mirror (4 x 1 um into five
+       devices of 4.4 x 1 um) carried most of the bias current's 4.1% sigma.
+       Held-out draws at fast_hot gave SNDR 49.5 dB to 58.2 dB.
+     - Serious
+     - One reference, dunlin_bias_ref, serves both halves, so its error is
+       common and cancels in the difference. Each half's dunlin_bias has
+       long output devices (216 um2 in all) and a follower mirror near
+       unity (192 into 160 um2, Rf halved), sized for about 0.55% of the
+       bias current per half at 1 sigma. The long devices lost the rise
+       with supply that the old short ones had, so a 1.3 Mohm
+       res_high_po from p to ground restores it (Failures, section 1);
+       the reference is therefore not independent of supply, as the
+       plan's section 3 asks, and its slope is a design choice that
+       holds fast_hot's standing current. Forty scratch operating points
+       of two halves on one reference gave 0.46% a half at 1 sigma at
+       typical, 0.38% at fast_hot and 0.59% at slow_cold, and ten
+       samples of the bias bench at fast_hot 0.31% a half against 2.24%
+       before (figure mismatch_pct). The current noise at vt fell from
+       8.0 to 3.6 pA per root hertz at typical, and power at typical
+       rose from 446 uW to 518 uW against 600 uW. The follower's peak
+       return ratio is 0.812 to 0.833 at the three corners (row
+       bias_follower_gain, at most 0.9), against 0.884 at fast_hot
+       before, and the reference loop's phase margin 77.3 to 77.8
+       degrees with every gate on p. The noise, power, return ratio and
+       margin are from the whole CI run of commit 8ef5c26.
+     - bias bench, figure mismatch_pct; model bench, rows sndr_mismatch and
+       hd2_mismatch at every corner
+   * - DR-28
+     - The trim search simulated one instance, so under mismatch the code
+       was chosen for one half and the other half's fmax, span and HD3
+       were judged by nothing.
+     - Serious
+     - In a mismatch sample the search simulates both halves on the
+       shared reference in each of its decks and keeps a code only if
+       the worse half meets the window, the higher f(1.8 V) and the
+       smaller span. Nominal runs, whose halves are equal, simulate one.
+       In five typical samples the search's f(1.8 V) of each half at the
+       chosen code agreed with the model bench's own 1.8 V level within
+       0.09%, so both decks draw the same devices.
+     - model bench, rows fmax_mismatch, span_mismatch and hd3_mismatch
+   * - DR-29
+     - Only the range ratio and the bias conductance were judged over
+       mismatch.
+     - Serious
+     - Rows of the design's own: sndr_mismatch (at least 50 dB, five samples
+       at each corner), and the worse half's fmax (fast_hot), span
+       (slow_cold) and HD3 (slow_cold and fast_hot), five samples each, from
+       the model bench's V-to-f levels of both halves (nine cosine-spaced
+       levels, 1.9 V and 1.98 V). All met in the whole CI run of commit
+       8ef5c26, worst samples:
+       sndr_mismatch 57.57 dB (fast_hot sample 2), fmax_mismatch
+       42.01 MHz (fast_hot sample 1), span_mismatch 23.44 MHz (slow_cold
+       sample 2), hd3_mismatch -55.34 dBc (fast_hot sample 5) and the
+       stretch row hd2_mismatch -64.98 dBc (typical sample 5).
+     - model bench, rows sndr_mismatch, fmax_mismatch, span_mismatch,
+       hd3_mismatch and hd2_mismatch
+   * - DR-30
+     - The half was typed in four places and the stimulus in six, conv
+       rewrote dunlin_half and dunlin_adc by parsing them, and the reduced
+       deck clocked its latches from clkbuf_4 while the tree is clkinv_2 and
+       clkinv_4.
+     - Moderate
+     - cells/dunlin_core.spice holds the half's analog core (tune, the
+       half's bias, ring, start leak and wire loads), used by dunlin_half,
+       the reduced deck and the noise deck. benches/stimulus.spice holds the
+       supply, the 50 ohm clock drive, the 200 ohm sources, the static pins
+       and their constants, and every deck includes it; dunlin/stimulus.py
+       reads the constants from it. dunlin_adc has one supply pin a group,
+       so conv meters power without rewriting a netlist, and the bias bench
+       breaks its loops at ports. The reduced deck's latches are clocked
+       through dunlin_clktree with the flip-flops' clock pins as
+       capacitors.
+     - every deck includes the two files; conv, vtof, ranges, startup,
+       latch, bias and model at typical on the new files (figures in
+       Failures and below)
+   * - DR-31
+     - fault_circuit_model reran conv, the longest bench, at every corner,
+       and the whole run cost about 165 CPU minutes.
+     - Moderate
+     - The model fault aims at the model bench's sndr, a few minutes a
+       corner. Its first slip, a ring wire load typed in pF in
+       dunlin_core, stopped the ring in the trim search, so the bench gave
+       no figure and sign-off counted no catch (Failures, section 5); it
+       stays in as fault_circuit_model and stands in signoff/pending. A
+       second slip, the lost line of the shared reference's supply-slope
+       resistor, is fault_circuit_reference and took sndr at fast_hot to
+       47.8 dB. The faults took 391 s of wall time in the whole CI run of
+       commit 8ef5c26 against 1174 s before. That run still took 40.6
+       minutes and 265 CPU minutes against 30 and 150: conv at three
+       corners and the model at three corners with the fifteen samples of
+       sndr_mismatch alone took 184 CPU minutes, and the plan's own budgets
+       for them add up to 153.
+       Open, in signoff/pending as ci_run_time, with the cuts tried in Run
+       times, section 1.
+     - Run times, section 1
+   * - DR-32
+     - The vt capacitor returns through about 5 kohm of local interconnect,
+       stages 4 to 7 are drawn mirrored, the loop-end crossing loads o0 most,
+       and the halves' resistor units are not interleaved.
+     - Minor
+     - Open. The drawn cells are unchanged so far, and these are to be
+       mended when the bias cell, start leak and latch are drawn.
+     - none yet
+   * - DR-33
+     - Range L doubles the input's weight, so the ring reaches 50 MHz, where
+       the count folds back into range, well below 1.98 V in.
+     - Serious for a monitor
+     - ``make overrange`` sweeps both ranges from 0 V to 1.98 V at the three
+       corners with the searched code and records the fold (Overrange).
+       At commit a8b2fb4 range H
+       stayed under 50 MHz up to 1.98 V at every corner (44.4 MHz at most,
+       at fast_hot), and range L folded at 1.197 V at fast_hot, 1.298 V at
+       typical and 1.694 V at slow_cold. The datasheet gives these as range
+       L's overrange limits. The flag itself is later work.
+     - Overrange, section 1; datasheet, section 3
+   * - DR-34
+     - Ten more model runs and two-half vtof runs with a both-halves search
+       everywhere would take CI to about 42 minutes.
+     - Moderate
+     - The worse-half rows come from the model bench's own two-half levels,
+       the search reads both halves only in mismatch samples, and the
+       model fault replaces the conv fault. In the whole CI run of
+       commit 8ef5c26 the fifteen samples
+       took 7252 CPU seconds and the run 40.6 minutes (DR-31).
+     - Run times, section 1
+   * - DR-35
+     - A 1% bias budget gives about -58 dBc of HD2 at fast_hot, and a
+       unity follower mirror of 4 x 2 um units about 1.2%.
+     - Moderate
+     - The budget is 0.6% a half. Long devices (L = 4 um) with about three
+       times that gate area reach it (DR-27).
+     - bias bench, figure mismatch_pct; model rows at every corner
+   * - DR-36
+     - Every deck held one dunlin_bias per half, so a shared reference
+       would have been simulated as two, and its loop's margin and start-up
+       shown with half its gate load.
+     - Moderate
+     - The reference is a cell of its own with p a port of the half. Decks
+       of two halves share one; decks of one half load p with the other
+       half's output devices (vtof_other, drains held at 1.0 V). The bias
+       bench breaks the reference loop at the follower's gate port with
+       every gate on p, and times the reference's start-up with both
+       halves. From rest the reference now settles in 477 ns to 658 ns
+       with both halves' gates on p (reference_start_ns), and the
+       startup row's worst case is 652 ns at slow_cold, against 1000 ns,
+       in the whole CI run of commit 8ef5c26.
+     - bias bench, rows bias_reference_margin and figure
+       reference_start_ns; startup bench, row startup

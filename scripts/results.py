@@ -23,6 +23,8 @@ SHEET_END = ".. end of characteristics"
 SOURCE = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted", "c": "extracted",
           "rc": "extracted"}
 BENCH_SOURCE = {"model": "model", "logic": "RTL in Icarus", "flow": "routed netlist"}
+# figures of the model bench read from its SPICE V-to-f levels, not the model
+SPICE_FIGURES = {"model.fmax_worst_mhz", "model.span_worst_mhz", "model.hd3_worst_dbc"}
 
 
 class ResultsError(RuntimeError):
@@ -53,7 +55,7 @@ def source(row, netlist, drawn=()):
     sign-off takes extracted while it calls the netlist schematic for the rest.
     """
     bench = row["figure"].split(".")[0]
-    if bench in BENCH_SOURCE:
+    if bench in BENCH_SOURCE and row["figure"] not in SPICE_FIGURES:
         return BENCH_SOURCE[bench]
     if netlist not in SOURCE:
         raise ResultsError(f"row {row['name']}: unknown netlist '{netlist}'")

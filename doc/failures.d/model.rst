@@ -83,3 +83,17 @@ Planted ring wire slip gives no figure
    fault_circuit_reference. Shown by that CI run and by
    ``signoff sim signoff/dunlin.toml model --samples 0`` at the three corners
    on the copy.
+
+Whole CI run over the plan's time and CPU
+   The whole CI run of commit 8ef5c26 took 40.6 minutes of wall time and
+   265 CPU minutes on eight cores, against the plan's 30 minutes and 150 CPU
+   minutes; the run of commit 21aa04a, before the mismatch rows, took 2704 s.
+   Cause: the fifteen model samples of sndr_mismatch, which simulate both
+   halves, took 7252 CPU seconds, and conv at three corners 3146; with the
+   model's nominal corners these alone are 184 CPU minutes, and the plan's
+   own budgets for them add up to 153. Fix: none found. The model fault now
+   runs the model bench (391 s of faults against 1174 s), and the cuts tried
+   before, each in the entries above and in section 4 (conv step and
+   tolerances, the model's clock, the reduced deck's settling and level
+   count), saved under the gap or moved figures. The run time stands in
+   signoff/pending. Shown by that CI run, timed by GNU time (Run times).

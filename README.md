@@ -4,9 +4,9 @@ Dunlin is an open-loop, VCO-based ADC for SKY130 that digitizes laser-bias, rece
 
 ```
  inp --[200R]--[dunlin_tune P]--vt--[dunlin_ring P]== o/ob x8 ==[dunlin_fdc x8]-- qp0..qp7
-                     |  ^ dunlin_bias                                 ^
- range_l, trim1, trim0                       clk --[dunlin_clktree]---+
-                     |  v dunlin_bias                                 v
+                     |  ^ dunlin_bias P                               ^
+ range_l, trim1, trim0   p <- dunlin_bias_ref  clk --[dunlin_clktree]-+
+                     |  v dunlin_bias N                               v
  inn --[200R]--[dunlin_tune N]--vt--[dunlin_ring N]== o/ob x8 ==[dunlin_fdc x8]-- qn0..qn7
 ```
 
@@ -15,87 +15,126 @@ Counts per clock are c = 16 f_ring / f_clk in each half (0 to 8), and d[n] = c_p
 ## 1. Results
 
 <!-- results: written by scripts/results.py -->
-The figures below come from the last whole run of CI (bash .ci/run in a fresh clone with an empty HOME, commit e39515c). A row that is absent was not measured in that run and stands in signoff/pending.
+The figures below come from the last whole run of CI (bash .ci/run in a fresh clone with an empty HOME, commit 8ef5c26). A row that is absent was not measured in that run and stands in signoff/pending.
 
 | Row | Corner | Figure | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|
-| conversion_typical | typical | 1.7 | count | at least 0.5 | schematic, ring and tune extracted | met |
-| conversion | typical | 1.7 | count | at least 0.5 | schematic, ring and tune extracted | met |
-| conversion | slow_cold | 1.45 | count | at least 0.5 | schematic, ring and tune extracted | met |
-| conversion | fast_hot | 1.9 | count | at least 0.5 | schematic, ring and tune extracted | met |
-| model_agreement | typical | 0.5673 | %FS | at most 1.5 | schematic, ring and tune extracted | met |
-| model_agreement | slow_cold | 0.339 | %FS | at most 1.5 | schematic, ring and tune extracted | met |
-| model_agreement | fast_hot | 0.2581 | %FS | at most 1.5 | schematic, ring and tune extracted | met |
-| power | typical | 455.1 | uW | at most 600 | schematic, ring and tune extracted | met |
-| hd3 | typical | -68.03 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| hd3 | slow_cold | -64.35 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| hd3 | fast_hot | -61.62 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| ring_fmax | typical | 38.8 | MHz | at most 45 | schematic, ring and tune extracted | met |
-| ring_fmax | slow_cold | 31.14 | MHz | at most 45 | schematic, ring and tune extracted | met |
-| ring_fmax | fast_hot | 42.22 | MHz | at most 45 | schematic, ring and tune extracted | met |
-| ring_span | slow_cold | 23.07 | MHz | at least 20 | schematic, ring and tune extracted | met |
-| startup | typical | 316.6 | ns | at most 1000 | schematic, ring and tune extracted | met |
-| startup | slow_cold | 326.8 | ns | at most 1000 | schematic, ring and tune extracted | met |
-| startup | fast_hot | 332.9 | ns | at most 1000 | schematic, ring and tune extracted | met |
-| range_ratio | typical | 1.985 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio | slow_cold | 1.987 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio | fast_hot | 1.986 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 1 | 1.992 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 2 | 1.989 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 3 | 1.99 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 4 | 1.99 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 5 | 1.985 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 6 | 1.983 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 7 | 1.984 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 8 | 1.983 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 9 | 1.985 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 10 | 1.989 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| latch_resolve | slow_cold | 1.74 | ns | at most 3 | schematic | met |
-| sndr | typical | 59.79 | dB | at least 50 | model | met |
-| sndr | slow_cold | 59.59 | dB | at least 50 | model | met |
-| sndr | fast_hot | 58.96 | dB | at least 50 | model | met |
-| sndr_typical | typical | 59.79 | dB | at least 58 | model | met (stretch) |
-| hd2_mismatch | typical sample 1 | -65.2 | dBc | at most -55 | model | met (stretch) |
-| hd2_mismatch | typical sample 2 | -91.73 | dBc | at most -55 | model | met (stretch) |
-| hd2_mismatch | typical sample 3 | -61.56 | dBc | at most -55 | model | met (stretch) |
-| hd2_mismatch | typical sample 4 | -59.53 | dBc | at most -55 | model | met (stretch) |
-| hd2_mismatch | typical sample 5 | -54.21 | dBc | at most -55 | model | unmet (stretch) |
+| conversion_typical | typical | 1.725 | count | at least 0.5 | schematic, ring and tune extracted | met |
+| conversion | typical | 1.725 | count | at least 0.5 | schematic, ring and tune extracted | met |
+| conversion | slow_cold | 1.475 | count | at least 0.5 | schematic, ring and tune extracted | met |
+| conversion | fast_hot | 1.925 | count | at least 0.5 | schematic, ring and tune extracted | met |
+| model_agreement | typical | 0.5615 | %FS | at most 1.5 | schematic, ring and tune extracted | met |
+| model_agreement | slow_cold | 0.6617 | %FS | at most 1.5 | schematic, ring and tune extracted | met |
+| model_agreement | fast_hot | 0.2618 | %FS | at most 1.5 | schematic, ring and tune extracted | met |
+| power | typical | 518.4 | uW | at most 600 | schematic, ring and tune extracted | met |
+| hd3 | typical | -61.79 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| hd3 | slow_cold | -61.26 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| hd3 | fast_hot | -59.21 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| ring_fmax | typical | 39.08 | MHz | at most 45 | schematic, ring and tune extracted | met |
+| ring_fmax | slow_cold | 32.24 | MHz | at most 45 | schematic, ring and tune extracted | met |
+| ring_fmax | fast_hot | 41.79 | MHz | at most 45 | schematic, ring and tune extracted | met |
+| ring_span | slow_cold | 23.62 | MHz | at least 20 | schematic, ring and tune extracted | met |
+| startup | typical | 376.9 | ns | at most 1000 | schematic, ring and tune extracted | met |
+| startup | slow_cold | 652.1 | ns | at most 1000 | schematic, ring and tune extracted | met |
+| startup | fast_hot | 307.6 | ns | at most 1000 | schematic, ring and tune extracted | met |
+| range_ratio | typical | 1.99 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio | slow_cold | 1.988 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio | fast_hot | 1.985 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 1 | 1.987 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 2 | 1.992 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 3 | 1.993 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 4 | 1.987 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 5 | 1.992 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 6 | 1.984 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 7 | 1.993 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 8 | 1.995 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 9 | 1.989 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| range_ratio_mismatch | typical sample 10 | 1.99 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
+| latch_resolve | slow_cold | 1.734 | ns | at most 3 | schematic | met |
+| sndr | typical | 62.57 | dB | at least 50 | model | met |
+| sndr | slow_cold | 61.25 | dB | at least 50 | model | met |
+| sndr | fast_hot | 58.12 | dB | at least 50 | model | met |
+| sndr_typical | typical | 62.57 | dB | at least 58 | model | met (stretch) |
+| hd2_mismatch | typical sample 1 | -72.29 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 2 | -70.75 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 3 | -89.35 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 4 | -81.94 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 5 | -64.98 | dBc | at most -55 | model | met (stretch) |
 | logic_bench | typical | 0 |  | at most 0 | RTL in Icarus | met |
 | logic_reset | typical | 0 |  | at most 0 | RTL in Icarus | met |
 | flow_setup | typical | 0.882 | ns | at least 0 | routed netlist | met |
 | flow_hold | typical | 0.1425 | ns | at least 0 | routed netlist | met |
 | flow_violations | typical | 0 |  | at most 0 | routed netlist | met |
 | latch_kickback | typical | 0.0233 | fC | at most 0.4 | schematic | met |
-| latch_kickback | slow_cold | 0.004397 | fC | at most 0.4 | schematic | met |
+| latch_kickback | slow_cold | 0.004396 | fC | at most 0.4 | schematic | met |
 | latch_kickback | fast_hot | 0.1067 | fC | at most 0.4 | schematic | met |
-| start_leak | typical | 1.551 | % | at most 5 | schematic, ring and tune extracted | met |
-| start_leak | slow_cold | 2.714 | % | at most 5 | schematic, ring and tune extracted | met |
-| start_leak | fast_hot | 0.8968 | % | at most 5 | schematic, ring and tune extracted | met |
-| bias_conductance | typical | 0.1813 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_conductance | slow_cold | 0.2437 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_conductance | fast_hot | 0.1271 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_conductance_mismatch | typical sample 1 | 0.2385 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_conductance_mismatch | typical sample 2 | 0.123 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_conductance_mismatch | typical sample 3 | 0.2581 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_conductance_mismatch | typical sample 4 | 0.1477 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_conductance_mismatch | typical sample 5 | 0.1397 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_hysteresis | typical | 0.04213 | % | at most 0.1 | schematic, ring and tune extracted | met |
-| bias_hysteresis | slow_cold | 0.006424 | % | at most 0.1 | schematic, ring and tune extracted | met |
-| bias_hysteresis | fast_hot | 0.009774 | % | at most 0.1 | schematic, ring and tune extracted | met |
-| bias_hysteresis_vt | typical | 28.02 | uV | at most 500 | schematic, ring and tune extracted | met |
-| bias_hysteresis_vt | slow_cold | 8.491 | uV | at most 500 | schematic, ring and tune extracted | met |
-| bias_hysteresis_vt | fast_hot | 21.78 | uV | at most 500 | schematic, ring and tune extracted | met |
-| bias_reference_margin | typical | 76.32 | deg | at least 60 | schematic, ring and tune extracted | met |
-| bias_reference_margin | slow_cold | 74.86 | deg | at least 60 | schematic, ring and tune extracted | met |
-| bias_reference_margin | fast_hot | 79.43 | deg | at least 60 | schematic, ring and tune extracted | met |
-| bias_follower_gain | typical | 0.8379 |  | at most 0.9 | schematic, ring and tune extracted | met |
-| bias_follower_gain | slow_cold | 0.7873 |  | at most 0.9 | schematic, ring and tune extracted | met |
-| bias_follower_gain | fast_hot | 0.8841 |  | at most 0.9 | schematic, ring and tune extracted | met |
-| dunlin_tune: hd3 | typical | -64.58 | dBc | at most -52 | extracted | met |
-| dunlin_tune: hd3 | slow_cold | -63.17 | dBc | at most -52 | extracted | met |
-| dunlin_tune: hd3 | fast_hot | -62.79 | dBc | at most -52 | extracted | met |
-| dunlin_ring: ring_span | slow_cold | 23.08 | MHz | at least 20 | extracted | met |
+| start_leak | typical | 1.568 | % | at most 5 | schematic, ring and tune extracted | met |
+| start_leak | slow_cold | 2.586 | % | at most 5 | schematic, ring and tune extracted | met |
+| start_leak | fast_hot | 0.9004 | % | at most 5 | schematic, ring and tune extracted | met |
+| sndr_mismatch | typical sample 1 | 61.61 | dB | at least 50 | model | met |
+| sndr_mismatch | typical sample 2 | 61.94 | dB | at least 50 | model | met |
+| sndr_mismatch | typical sample 3 | 61.74 | dB | at least 50 | model | met |
+| sndr_mismatch | typical sample 4 | 60.89 | dB | at least 50 | model | met |
+| sndr_mismatch | typical sample 5 | 61.17 | dB | at least 50 | model | met |
+| sndr_mismatch | slow_cold sample 1 | 60.03 | dB | at least 50 | model | met |
+| sndr_mismatch | slow_cold sample 2 | 60.14 | dB | at least 50 | model | met |
+| sndr_mismatch | slow_cold sample 3 | 61.72 | dB | at least 50 | model | met |
+| sndr_mismatch | slow_cold sample 4 | 60.26 | dB | at least 50 | model | met |
+| sndr_mismatch | slow_cold sample 5 | 60.54 | dB | at least 50 | model | met |
+| sndr_mismatch | fast_hot sample 1 | 58.38 | dB | at least 50 | model | met |
+| sndr_mismatch | fast_hot sample 2 | 57.57 | dB | at least 50 | model | met |
+| sndr_mismatch | fast_hot sample 3 | 57.93 | dB | at least 50 | model | met |
+| sndr_mismatch | fast_hot sample 4 | 57.86 | dB | at least 50 | model | met |
+| sndr_mismatch | fast_hot sample 5 | 57.62 | dB | at least 50 | model | met |
+| fmax_mismatch | fast_hot sample 1 | 42.01 | MHz | at most 45 | schematic, ring and tune extracted | met |
+| fmax_mismatch | fast_hot sample 2 | 42.01 | MHz | at most 45 | schematic, ring and tune extracted | met |
+| fmax_mismatch | fast_hot sample 3 | 41.93 | MHz | at most 45 | schematic, ring and tune extracted | met |
+| fmax_mismatch | fast_hot sample 4 | 41.75 | MHz | at most 45 | schematic, ring and tune extracted | met |
+| fmax_mismatch | fast_hot sample 5 | 41.41 | MHz | at most 45 | schematic, ring and tune extracted | met |
+| span_mismatch | slow_cold sample 1 | 23.47 | MHz | at least 20 | schematic, ring and tune extracted | met |
+| span_mismatch | slow_cold sample 2 | 23.43 | MHz | at least 20 | schematic, ring and tune extracted | met |
+| span_mismatch | slow_cold sample 3 | 23.55 | MHz | at least 20 | schematic, ring and tune extracted | met |
+| span_mismatch | slow_cold sample 4 | 23.57 | MHz | at least 20 | schematic, ring and tune extracted | met |
+| span_mismatch | slow_cold sample 5 | 23.56 | MHz | at least 20 | schematic, ring and tune extracted | met |
+| hd3_mismatch | slow_cold sample 1 | -59.75 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| hd3_mismatch | slow_cold sample 2 | -60.42 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| hd3_mismatch | slow_cold sample 3 | -60.3 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| hd3_mismatch | slow_cold sample 4 | -59.54 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| hd3_mismatch | slow_cold sample 5 | -59.94 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| hd3_mismatch | fast_hot sample 1 | -57.31 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| hd3_mismatch | fast_hot sample 2 | -55.8 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| hd3_mismatch | fast_hot sample 3 | -57.65 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| hd3_mismatch | fast_hot sample 4 | -56.03 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| hd3_mismatch | fast_hot sample 5 | -55.34 | dBc | at most -52 | schematic, ring and tune extracted | met |
+| bias_conductance | typical | 0.1577 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_conductance | slow_cold | 0.1816 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_conductance | fast_hot | 0.1456 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_conductance_mismatch | typical sample 1 | 0.1611 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_conductance_mismatch | typical sample 2 | 0.1548 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_conductance_mismatch | typical sample 3 | 0.1609 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_conductance_mismatch | typical sample 4 | 0.1588 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_conductance_mismatch | typical sample 5 | 0.1583 |  | at least 0.1 | schematic, ring and tune extracted | met |
+| bias_hysteresis | typical | 0.0109 | % | at most 0.1 | schematic, ring and tune extracted | met |
+| bias_hysteresis | slow_cold | 0.01222 | % | at most 0.1 | schematic, ring and tune extracted | met |
+| bias_hysteresis | fast_hot | 0.02116 | % | at most 0.1 | schematic, ring and tune extracted | met |
+| bias_hysteresis_vt | typical | 13.04 | uV | at most 500 | schematic, ring and tune extracted | met |
+| bias_hysteresis_vt | slow_cold | 7.423 | uV | at most 500 | schematic, ring and tune extracted | met |
+| bias_hysteresis_vt | fast_hot | 40.11 | uV | at most 500 | schematic, ring and tune extracted | met |
+| bias_reference_margin | typical | 77.26 | deg | at least 60 | schematic, ring and tune extracted | met |
+| bias_reference_margin | slow_cold | 77.79 | deg | at least 60 | schematic, ring and tune extracted | met |
+| bias_reference_margin | fast_hot | 77.8 | deg | at least 60 | schematic, ring and tune extracted | met |
+| bias_follower_gain | typical | 0.8268 |  | at most 0.9 | schematic, ring and tune extracted | met |
+| bias_follower_gain | slow_cold | 0.812 |  | at most 0.9 | schematic, ring and tune extracted | met |
+| bias_follower_gain | fast_hot | 0.8331 |  | at most 0.9 | schematic, ring and tune extracted | met |
+| dunlin_ring: ring_span | slow_cold | 23.63 | MHz | at least 20 | extracted | met |
+| dunlin_tune: hd3 | typical | -62.64 | dBc | at most -52 | extracted | met |
+| dunlin_tune: hd3 | slow_cold | -58.77 | dBc | at most -52 | extracted | met |
+| dunlin_tune: hd3 | fast_hot | -58.61 | dBc | at most -52 | extracted | met |
 <!-- end of results -->
+
+Over mismatch, the samples nearest their limits in that run were: sndr_mismatch 57.57 dB at fast_hot sample 2 (at least 50 dB), fmax_mismatch 42.01 MHz at fast_hot sample 1 (at most 45 MHz), span_mismatch 23.44 MHz at slow_cold sample 2 (at least 20 MHz), hd3_mismatch -55.34 dBc at fast_hot sample 5 (at most -52 dBc), hd2_mismatch -64.98 dBc at typical sample 5 (stretch, at most -55 dBc), range_ratio_mismatch 1.984 at typical sample 6 (1.94 to 2.06) and bias_conductance_mismatch 0.155 at typical sample 2 (at least 0.1). fmax, span and HD3 are the worse half's in each sample, and SNDR and HD2 those of the difference of the two halves.
+
+In that run signoff/dunlin_tune.toml and signoff/dunlin_ring.toml ended SIGNOFF PASS, and signoff/dunlin.toml ended SIGNOFF OPEN, not signed off: every row passed, and its faults check failed on fault_circuit_model alone, whose slip stops the ring so that the model bench gives no figure (signoff/pending). The run took 40.6 minutes and 265 CPU minutes on eight cores, over the plan's 30 minutes and 150 CPU minutes (Run times, section 1; signoff/pending).
 
 Rows named dunlin_tune and dunlin_ring come from the drawn cells' own configurations, where that cell is extracted. In signoff/dunlin.toml the vtof, ranges, startup, bias, model and conv benches simulate the drawn tuning network and ring from their extracted netlists and every other block from its schematic, which the table's source column says. The latch bench holds no drawn cell. Model figures come from the real-number model with polynomials fitted at the corner, and the logic and flow figures from the register-transfer code and the routed decimator. Crossings outside the three corners are in doc/crossings.rst.
 
