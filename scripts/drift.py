@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dunlin import spice, trim  # noqa: E402
+from rst_table import table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "doc" / "drift.rst"
@@ -92,14 +93,6 @@ def chosen(run):
 # ----------------------------------------------------------------------------
 # Document
 # ----------------------------------------------------------------------------
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    def line(cells):
-        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
-
 
 def document(data):
     lines = [

@@ -14,6 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dunlin import spice, stimulus  # noqa: E402
+from rst_table import table  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = "signoff/dunlin.toml"
@@ -132,16 +133,6 @@ def collect(corner, returncode):
 # ----------------------------------------------------------------------------
 # Document
 # ----------------------------------------------------------------------------
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
-
 
 def fold_text(figures, name):
     if figures[f"folds_{name}"] == 0:
