@@ -11,20 +11,33 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # what CI runs
 check: test layout signoff
 
-# drawn cells, GDS under build/ and never committed
+# drawn cells, GDS and LEF under build/ and never committed: every script in
+# layout/ but the shared helpers draws one leaf cell of its own name
 LAYOUT_PYTHON ?= python3
-DRAWN         := dunlin_tune dunlin_ring
+DRAWN         := $(filter-out sky130,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
 
-layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice)
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice) $(DRAWN:%=build/lef/%.lef)
 
 build/gds/%.gds: layout/%.py layout/sky130.py
 	@mkdir -p build/gds
 	PYTHONPATH=. $(LAYOUT_PYTHON) layout/$*.py $@
 
 # Extracted netlists, which each drawn cell's configuration takes as the other
-# drawn cell in its bench, so that both search the same code as sign-off.
+# drawn cells in its bench, so that both search the same code as sign-off.
+# A cell is extracted under its own configuration, or the one named here.
+EXTRACT_CONFIG_dunlin_bias_ref := signoff/dunlin_bias.toml
+
 build/extracted/%.spice: build/gds/%.gds
-	signoff extract signoff/$*.toml $*
+	signoff extract $(or $(EXTRACT_CONFIG_$*),signoff/$*.toml) $*
+
+# LEF abstracts, written by Magic from the GDS (scripts/lef.tcl)
+build/lef/%.lef: build/gds/%.gds scripts/lef.tcl
+	@mkdir -p build/lef/$*
+	cd build/lef/$* && CELL=$* GDS=../../gds/$*.gds LEF=../$*.lef \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../../scripts/lef.tcl > ../$*.magic.log 2>&1 \
+	    || { tail -n 20 ../$*.magic.log; exit 1; }
+	@test -s $@ || { echo "no LEF written for $*" >&2; exit 1; }
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests

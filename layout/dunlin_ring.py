@@ -7,8 +7,6 @@
 
 import sys
 
-import klayout.db as db
-
 from layout import sky130
 
 # ----------------------------------------------------------------------------
@@ -64,25 +62,11 @@ TRACK_LEFT  = 1.45
 C = 0.17               # licon and mcon size
 
 
-def um(value):
-    return int(round(value * 1000))
+class Ring(sky130.Drawing):
+    """The ring's cell, drawn with the shared helpers in layout/sky130.py."""
 
-
-class Ring:
     def __init__(self):
-        self.layout, self.top = sky130.new_layout("dunlin_ring")
-        self.layers = {name: sky130.layer(self.layout, name) for name in sky130.LAYERS}
-
-    def box(self, name, x1, y1, x2, y2):
-        box = db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
-        self.top.shapes(self.layers[name]).insert(box)
-
-    def label(self, metal, text, x, y, half=0.07):
-        layout = self.layout
-        self.top.shapes(layout.layer(*sky130.PINS[metal])).insert(
-            db.Box(um(x - half), um(y - half), um(x + half), um(y + half)))
-        self.top.shapes(layout.layer(*sky130.LABELS[metal])).insert(
-            db.Text(text, db.Trans(um(x), um(y))))
+        super().__init__("dunlin_ring")
 
 
 # ----------------------------------------------------------------------------
@@ -283,10 +267,7 @@ def main(argv):
     ring.box("met3", x2, y - 0.15, up + 0.15, y + 0.15)
     ring.label("met2", "o0", x1 - 0.4, -y)
 
-    ring.layout.write(gds)
-
-    if "--png" in argv:
-        sky130.save_png(gds, argv[argv.index("--png") + 1])
+    ring.write(gds, argv[argv.index("--png") + 1] if "--png" in argv else None)
 
 
 if __name__ == "__main__":

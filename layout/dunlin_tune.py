@@ -7,8 +7,6 @@
 
 import sys
 
-import klayout.db as db
-
 from layout import sky130
 
 # ----------------------------------------------------------------------------
@@ -132,37 +130,13 @@ MIM_SIDE = 12.0
 MIM_X    = 18.2
 
 # ----------------------------------------------------------------------------
-# Drawing primitives
+# Drawing primitives, from the shared helpers in layout/sky130.py
 # ----------------------------------------------------------------------------
 
-layout, top = sky130.new_layout("dunlin_tune")
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(sky130.layer(layout, name)).insert(
-        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(name, x, y, side):
-    box(name, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
-
-def via1(x, y):
-    square("via", x, y, 0.15)
-    square("met1", x, y, 0.33)
-    square("met2", x, y, 0.33)
-
-
-def via2(x, y):
-    square("via2", x, y, 0.2)
-    square("met2", x, y, 0.37)
-    square("met3", x, y, 0.4)
-
-
-def via3(x, y):
-    square("via3", x, y, 0.2)
-    square("met3", x, y, 0.4)
-    square("met4", x, y, 0.4)
+cell = sky130.Drawing("dunlin_tune")
+box, square, port, tie_strip = cell.box, cell.square, cell.port, cell.tie_strip
+via1, via2, via3 = cell.via1, cell.via2, cell.via3
+contact_row = sky130.contact_row
 
 
 def stub(x, y1, y2, width=STUB_W):
@@ -171,33 +145,6 @@ def stub(x, y1, y2, width=STUB_W):
 
 def hline(y, x1, x2):
     box("met2", x1, y - TRACK_W / 2, x2, y + TRACK_W / 2)
-
-
-def port(name, metal, x1, y1, x2, y2):
-    box(metal, x1, y1, x2, y2)
-    top.shapes(layout.layer(*sky130.PINS[metal])).insert(db.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(*sky130.LABELS[metal])).insert(
-        db.DText(name, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
-
-
-def contact_row(x1, x2, pitch=0.36):
-    """Centres of 0.17 um contacts spread over x1..x2."""
-    count = int((x2 - x1 - 0.17) / pitch) + 1
-    start = (x1 + x2) / 2 - (count - 1) * pitch / 2
-    return [round(start + index * pitch, 3) for index in range(count)]
-
-
-def tie_strip(x1, y1, x2, y2, implant):
-    """Tap diffusion with licons and li1 along its long side."""
-    box("tap", x1, y1, x2, y2)
-    box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    box("li1", x1, y1, x2, y2)
-    if x2 - x1 > y2 - y1:
-        for x in contact_row(x1 + 0.06, x2 - 0.06, 0.5):
-            square("licon1", x, (y1 + y2) / 2, 0.17)
-    else:
-        for y in contact_row(y1 + 0.06, y2 - 0.06, 0.5):
-            square("licon1", (x1 + x2) / 2, y, 0.17)
 
 
 def top_track_y(index):
@@ -237,38 +184,7 @@ def unit(column):
 # ----------------------------------------------------------------------------
 
 def mos(kind, width, x0, y0):
-    """Draw one device and return the points its nets are reached at."""
-    diff_h = 0.29 + GATE_L + 0.29
-    box("diff", x0, y0, x0 + width, y0 + diff_h)
-    implant = "nsdm" if kind == "n" else "psdm"
-    box(implant, x0 - 0.125, y0 - 0.135, x0 + width + 0.125, y0 + diff_h + 0.125)
-
-    # gate and its contact head, right of the diffusion
-    gate_y = y0 + 0.29
-    head_x = x0 + width + 0.35
-    box("poly", x0 - 0.13, gate_y, head_x + 0.33, gate_y + GATE_L)
-    head_y = gate_y + GATE_L / 2 - 0.165
-    box("poly", head_x, head_y, head_x + 0.33, head_y + 0.33)
-    gate_cx = head_x + 0.165
-    gate_cy = head_y + 0.165
-    square("licon1", gate_cx, gate_cy, 0.17)
-    box("npc", head_x - 0.02, head_y - 0.02, head_x + 0.35, head_y + 0.35)
-    box("li1", head_x, head_y, head_x + 0.33, head_y + 0.33)
-    square("mcon", gate_cx, gate_cy, 0.17)
-    box("met1", gate_cx - 0.15, head_y - 0.02, gate_cx + 0.15, head_y + 0.35)
-
-    # source and drain rows
-    xs = contact_row(x0 + 0.04, x0 + width - 0.04)
-    rows = {"source": y0 + 0.145, "drain": y0 + diff_h - 0.145}
-    for y in rows.values():
-        for x in xs:
-            square("licon1", x, y, 0.17)
-        box("li1", xs[0] - 0.165, y - 0.085, xs[-1] + 0.165, y + 0.085)
-    for x in xs:
-        square("mcon", x, rows["drain"], 0.17)
-    box("met1", xs[0] - 0.145, rows["drain"] - 0.115, xs[-1] + 0.145, rows["drain"] + 0.115)
-    return {"gate": (gate_cx, gate_cy), "source": (xs, rows["source"]),
-            "drain": (xs, rows["drain"])}
+    return cell.mos(kind, width, x0, y0, GATE_L)
 
 
 # ----------------------------------------------------------------------------
@@ -425,15 +341,19 @@ def build():
     via1(tie_x, tie_y)
     via2(tie_x, tie_y)
 
+    # The tie's li alone would put some 5 kohm in the filter's return, so a
+    # met1 strap runs down the tie to the vss rail.
+    box("met1", LEFT_TIE[0], tap_y[0], LEFT_TIE[1], tie_y + 0.165)
+    for y in contact_row(tap_y[1] + 0.1, tie_y - 0.4, 0.5):
+        square("mcon", tie_x, y, 0.17)
+
 
 def main(argv):
     if not argv or argv[0].startswith("-"):
         print("usage: dunlin_tune.py OUT.gds [--png PATH]", file=sys.stderr)
         return 2
     build()
-    layout.write(argv[0])
-    if "--png" in argv:
-        sky130.save_png(argv[0], argv[argv.index("--png") + 1])
+    cell.write(argv[0], argv[argv.index("--png") + 1] if "--png" in argv else None)
     return 0
 
 

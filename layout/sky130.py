@@ -68,3 +68,118 @@ def save_png(gds, png, width=800, height=600):
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(png), width, height)
+
+
+# ----------------------------------------------------------------------------
+# Shared drawing helpers: boxes, contacts, vias, ports
+# ----------------------------------------------------------------------------
+
+CONTACT = 0.17          # licon1 and mcon
+
+
+def contact_row(x1, x2, pitch=0.36):
+    """Centres of 0.17 um contacts spread over x1..x2."""
+    count = int((x2 - x1 - CONTACT) / pitch) + 1
+    start = (x1 + x2) / 2 - (count - 1) * pitch / 2
+    return [round(start + index * pitch, 3) for index in range(count)]
+
+
+class Drawing:
+    """One top cell drawn as boxes in um on the kit's layers."""
+
+    def __init__(self, name):
+        self.layout, self.top = new_layout(name)
+
+    def box(self, name, x1, y1, x2, y2):
+        self.top.shapes(layer(self.layout, name)).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, name, x, y, side):
+        self.box(name, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    # vias with their landing pads, centred on (x, y)
+    def mcon(self, x, y):
+        self.square("mcon", x, y, CONTACT)
+        self.square("met1", x, y, 0.29)
+
+    def via1(self, x, y):
+        self.square("via", x, y, 0.15)
+        self.square("met1", x, y, 0.33)
+        self.square("met2", x, y, 0.33)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.2)
+        self.square("met2", x, y, 0.37)
+        self.square("met3", x, y, 0.4)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.2)
+        self.square("met3", x, y, 0.4)
+        self.square("met4", x, y, 0.4)
+
+    def port(self, name, metal, x1, y1, x2, y2):
+        """A port: metal, pin shape and label over the same box."""
+        self.box(metal, x1, y1, x2, y2)
+        self.label(metal, name, (x1 + x2) / 2, (y1 + y2) / 2,
+                   box=(x1, y1, x2, y2))
+
+    def label(self, metal, text, x, y, half=0.07, box=None):
+        """Pin shape and label on metal drawn elsewhere."""
+        if box is None:
+            box = (x - half, y - half, x + half, y + half)
+        x1, y1, x2, y2 = box
+        self.top.shapes(self.layout.layer(*PINS[metal])).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        self.top.shapes(self.layout.layer(*LABELS[metal])).insert(
+            db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def tie_strip(self, x1, y1, x2, y2, implant):
+        """Tap diffusion with licons and li1 along its long side."""
+        self.box("tap", x1, y1, x2, y2)
+        self.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+        self.box("li1", x1, y1, x2, y2)
+        if x2 - x1 > y2 - y1:
+            for x in contact_row(x1 + 0.06, x2 - 0.06, 0.5):
+                self.square("licon1", x, (y1 + y2) / 2, CONTACT)
+        else:
+            for y in contact_row(y1 + 0.06, y2 - 0.06, 0.5):
+                self.square("licon1", (x1 + x2) / 2, y, CONTACT)
+
+    def mos(self, kind, width, x0, y0, length=0.15):
+        """One device, gate horizontal, source row below and drain row above,
+        gate head right of the diffusion; returns the points its nets are
+        reached at (gate centre, source and drain contact xs and row y)."""
+        diff_h = 0.29 + length + 0.29
+        self.box("diff", x0, y0, x0 + width, y0 + diff_h)
+        implant = "nsdm" if kind == "n" else "psdm"
+        self.box(implant, x0 - 0.125, y0 - 0.135, x0 + width + 0.125, y0 + diff_h + 0.125)
+
+        gate_y = y0 + 0.29
+        head_x = x0 + width + 0.35
+        self.box("poly", x0 - 0.13, gate_y, head_x + 0.33, gate_y + length)
+        head_y = gate_y + length / 2 - 0.165
+        self.box("poly", head_x, head_y, head_x + 0.33, head_y + 0.33)
+        gate_cx = head_x + 0.165
+        gate_cy = head_y + 0.165
+        self.square("licon1", gate_cx, gate_cy, CONTACT)
+        self.box("npc", head_x - 0.02, head_y - 0.02, head_x + 0.35, head_y + 0.35)
+        self.box("li1", head_x, head_y, head_x + 0.33, head_y + 0.33)
+        self.square("mcon", gate_cx, gate_cy, CONTACT)
+        self.box("met1", gate_cx - 0.15, head_y - 0.02, gate_cx + 0.15, head_y + 0.35)
+
+        xs = contact_row(x0 + 0.04, x0 + width - 0.04)
+        rows = {"source": y0 + 0.145, "drain": y0 + diff_h - 0.145}
+        for y in rows.values():
+            for x in xs:
+                self.square("licon1", x, y, CONTACT)
+            self.box("li1", xs[0] - 0.165, y - 0.085, xs[-1] + 0.165, y + 0.085)
+        for x in xs:
+            self.square("mcon", x, rows["drain"], CONTACT)
+        self.box("met1", xs[0] - 0.145, rows["drain"] - 0.115, xs[-1] + 0.145, rows["drain"] + 0.115)
+        return {"gate": (gate_cx, gate_cy), "source": (xs, rows["source"]),
+                "drain": (xs, rows["drain"])}
+
+    def write(self, gds, png=None):
+        self.layout.write(str(gds))
+        if png:
+            save_png(gds, png)
