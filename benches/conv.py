@@ -110,7 +110,7 @@ def conversion_deck(header, netlist, vdd, code):
     for half in HALVES:
         lines += trim.running_state(f"x_adc.x_{half}.")
 
-    saves = ["v(clk)", "v(inp)", "v(inn)", "vinp#branch", "vinn#branch"] + \
+    saves = ["v(clk)", "v(inp)", "v(inn)", "vinp#branch", "vinn#branch", "vclk#branch"] + \
             [f"v{supply}#branch" for supply in SUPPLIES] + \
             [f"v({mark})" for mark in mark_names()] + \
             [f"v(x_adc.clk{half})" for half in HALVES] + \
@@ -239,6 +239,32 @@ def power_parts(table, vdd, supplies, window):
     return parts
 
 
+def input_resistance(table, results):
+    """Least input resistance of inp and inn, from the lowest to the highest level."""
+    time = table["time"]
+    least = np.inf
+    for half in HALVES:
+        points = []
+        for index in (0, len(LEVELS) - 1):
+            start, stop = results[index]["window"]
+            points.append((average(time, table[f"v(in{half})"], start, stop),
+                           average(time, -table[f"i(vin{half})"], start, stop)))
+        (low_volts, low_amps), (high_volts, high_amps) = points
+        least = min(least, (high_volts - low_volts) / (high_amps - low_amps))
+    return least
+
+
+def clock_load(table, vdd, window):
+    """Charge that the clock pin draws a cycle, as a capacitance at vdd."""
+    start, stop = window
+    time = table["time"]
+    inside = (time > start) & (time < stop)
+    t = time[inside]
+    current = np.clip(-table["i(vclk)"][inside], 0, None)
+    cycles = round((stop - start) / PERIOD)
+    return np.sum((current[1:] + current[:-1]) / 2 * np.diff(t)) / cycles / vdd
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -265,7 +291,7 @@ def run(folder, header, netlist, vdd, search=None):
     deck = folder / "conv.sp"
     deck.write_text(conversion_deck(header, netlist, vdd, code))
     spice.run_ngspice(deck)
-    vectors = ["v(clk)", "i(vinp)", "i(vinn)", "v(inp)", "v(inn)"] + \
+    vectors = ["v(clk)", "i(vinp)", "i(vinn)", "i(vclk)", "v(inp)", "v(inn)"] + \
               [f"i(v{supply})" for supply in SUPPLIES] + \
               [f"v({mark})" for mark in mark_names()] + \
               [f"v(x_adc.clk{half})" for half in HALVES] + \
@@ -296,8 +322,9 @@ def run(folder, header, netlist, vdd, search=None):
     coefficients, residual = model.fit(levels, fitted["xh"][0])
     print(f"conv: polynomial fit {cpu_minutes() - converted:.1f} CPU minutes, "
           f"worst residual {residual / 1e3:.1f} kHz", file=sys.stderr)
-    modelled = model.level_means(folder / "model", coefficients, coefficients, LEVELS, CLOCKS, SETTLE)
-    full = model.full_scale(folder / "full_scale", coefficients, coefficients)
+    modelled = model.level_means(folder / "model", coefficients, coefficients, LEVELS, CLOCKS, SETTLE,
+                                 code=code, vdd=vdd)
+    full = model.full_scale(folder / "full_scale", coefficients, coefficients, code=code, vdd=vdd)
     errors = np.abs(modelled - np.array(means)) / full * 100
     for index, value in enumerate(modelled):
         figures[f"model_level{index + 1}"] = value
@@ -318,6 +345,10 @@ def run(folder, header, netlist, vdd, search=None):
     figures["clock_duty_pct"] = max((shape[0] for shape in shapes), key=lambda duty: abs(duty - 50))
     figures["clock_rise_ps"] = max(shape[1] for shape in shapes) * 1e12
     figures["clock_fall_ps"] = max(shape[2] for shape in shapes) * 1e12
+
+    # pin loads, for the pin table
+    figures["rin_kohm"] = input_resistance(table, results) / 1e3
+    figures["clk_load_ff"] = clock_load(table, vdd, results[MID_LEVEL]["window"]) * 1e15
     return figures
 
 

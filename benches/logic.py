@@ -28,7 +28,7 @@ COMPILE_TIMEOUT = 60
 RUN_TIMEOUT     = 180
 
 RESULT = re.compile(r"^(\w+) = (\d+)$")
-NOTE   = re.compile(r"^logic_tb: ")
+NOTE   = re.compile(r"^(logic_tb|dunlin_model): ")
 
 
 class LogicError(RuntimeError):

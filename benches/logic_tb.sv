@@ -29,6 +29,11 @@ module logic_tb;
     localparam integer SEED        = 7;
     localparam integer MARK_SEED   = 11;
 
+    // range, code and supply the polynomials stand for
+    localparam logic       RANGE_L     = 1'b0;
+    localparam logic [1:0] TRIM        = 2'd2;
+    localparam real        VDD         = 1.80;
+
     // schedule, in clocks
     localparam int     POWER_UP    = 3;
     localparam int     RESET_HOLD  = 4;
@@ -40,6 +45,8 @@ module logic_tb;
     localparam int     AFTER_HOLD  = 400;
     localparam int     TONE_HOLD   = 68 * RATIO;
     localparam int     MAX_CLOCKS  = 20000;
+    localparam int     PIN_HOLD    = 4;
+    localparam int     PIN_CASES   = 4;
 
     // coherent tone, 5 cycles in 64 outputs, about -1 dBFS
     localparam real    TONE_HZ     = 5.0 / 64.0 * F_CLOCK / RATIO;
@@ -67,6 +74,10 @@ module logic_tb;
 
     logic              clk = 1'b0;
     logic              rst = 1'b0;
+    real               vdd = VDD;
+    real               vss = 0.0;
+    logic              range_l = RANGE_L;
+    logic        [1:0] trim    = TRIM;
     real               inp = COMMON;
     real               inn = COMMON;
     logic        [7:0] model_p, model_n;
@@ -81,13 +92,19 @@ module logic_tb;
     dunlin_model #(
         .P0 (P0), .P1 (P1), .P2 (P2), .P3 (P3), .P4 (P4),
         .N0 (N0), .N1 (N1), .N2 (N2), .N3 (N3), .N4 (N4),
-        .JITTER (JITTER), .SEED (SEED)
+        .JITTER (JITTER), .SEED (SEED),
+        .RANGE_L (RANGE_L), .TRIM (TRIM), .VDD (VDD)
     ) model (
-        .clk (clk),
-        .inp (inp),
-        .inn (inn),
-        .qp  (model_p),
-        .qn  (model_n)
+        .vdd     (vdd),
+        .vss     (vss),
+        .inp     (inp),
+        .inn     (inn),
+        .clk     (clk),
+        .range_l (range_l),
+        .trim1   (trim[1]),
+        .trim0   (trim[0]),
+        .qp      (model_p),
+        .qn      (model_n)
     );
 
     assign marks_p = forced ? forced_p : model_p;
@@ -282,6 +299,34 @@ module logic_tb;
 
     integer mark_seed = MARK_SEED;
 
+    // The model's marks must turn unknown under a range, code or supply that
+    // its polynomials were not fitted for, and come back once restored. Run
+    // while the back-end takes forced marks.
+    int pin_checks = 0;
+
+    task automatic try_pins(input string what, input logic range_value, input logic [1:0] trim_value,
+                            input real supply);
+        range_l <= range_value;
+        trim    <= trim_value;
+        vdd     <= supply;
+        repeat (PIN_HOLD) @(posedge clk);
+        @(negedge clk);
+        if (model_p !== 8'hxx || model_n !== 8'hxx) begin
+            failures++;
+            $display("logic_tb: model marks %h %h known with %s", model_p, model_n, what);
+        end
+        range_l <= RANGE_L;
+        trim    <= TRIM;
+        vdd     <= VDD;
+        repeat (PIN_HOLD) @(posedge clk);
+        @(negedge clk);
+        if ((^{model_p, model_n}) === 1'bx) begin
+            failures++;
+            $display("logic_tb: model marks %h %h still unknown after %s", model_p, model_n, what);
+        end
+        pin_checks++;
+    endtask
+
     initial begin
         // registers unknown, marks running
         repeat (POWER_UP) @(posedge clk);
@@ -302,7 +347,15 @@ module logic_tb;
         forced   <= 1'b1;
         forced_p <= 8'hff;
         forced_n <= 8'h00;
-        repeat (FULL_HOLD) @(posedge clk);
+        fork
+            repeat (FULL_HOLD) @(posedge clk);
+            begin
+                try_pins("range L", 1'b1, TRIM, VDD);
+                try_pins("another trim code", RANGE_L, TRIM ^ 2'd1, VDD);
+                try_pins("a low supply", RANGE_L, TRIM, 1.62);
+                try_pins("an unknown trim bit", RANGE_L, 2'bx0, VDD);
+            end
+        join
         forced_p <= 8'h00;
         forced_n <= 8'hff;
         repeat (FULL_HOLD) @(posedge clk);
@@ -334,6 +387,9 @@ module logic_tb;
         if (outputs < EXPECTED_OUTPUTS)
             failures++;
         if (level_checks < EXPECTED_LEVEL_CHECKS)
+            failures++;
+        $display("logic_tb: %0d model pin cases of %0d", pin_checks, PIN_CASES);
+        if (pin_checks < PIN_CASES)
             failures++;
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);

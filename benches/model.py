@@ -111,10 +111,10 @@ def run(folder, header, netlist, vdd, temp, seed):
 
     # coherent tone through the model, spectrum of the difference stream
     count_p, count_n = model.run(folder / "model", positive, negative, tone(),
-                                 jitter=noise["jitter_ps_rms"] * 1e-12, seed=MODEL_SEED)
+                                 jitter=noise["jitter_ps_rms"] * 1e-12, seed=MODEL_SEED, code=code, vdd=vdd)
     stream = spectrum.difference(count_p[SETTLE:], count_n[SETTLE:])
     result = spectrum.analyse(stream, RECORD, CYCLES, BAND_BINS)
-    full = model.full_scale(folder / "full_scale", positive, negative)
+    full = model.full_scale(folder / "full_scale", positive, negative, code=code, vdd=vdd)
     figures["sndr_db"] = result["sndr_db"]
     figures["hd2_dbc"] = result["hd2_dbc"]
     figures["hd3_dbc"] = result["hd3_dbc"]

@@ -6,12 +6,14 @@
 
 module model_tb;
 
-    // P0..P4, N0..N4, JITTER, SEED and CLOCKS of the run
+    // P0..P4, N0..N4, JITTER, SEED, RANGE_L, TRIM, VDD and CLOCKS of the run
     `include "model_parameters.svh"
 
     localparam real HALF_PERIOD = 5.0;
 
     logic       clk = 1'b0;
+    real        vdd = VDD;
+    real        vss = 0.0;
     real        inp = 0.0;
     real        inn = 0.0;
     logic [7:0] qp;
@@ -23,13 +25,19 @@ module model_tb;
     dunlin_model #(
         .P0 (P0), .P1 (P1), .P2 (P2), .P3 (P3), .P4 (P4),
         .N0 (N0), .N1 (N1), .N2 (N2), .N3 (N3), .N4 (N4),
-        .JITTER (JITTER), .SEED (SEED)
+        .JITTER (JITTER), .SEED (SEED),
+        .RANGE_L (RANGE_L), .TRIM (TRIM), .VDD (VDD)
     ) model (
-        .clk (clk),
-        .inp (inp),
-        .inn (inn),
-        .qp  (qp),
-        .qn  (qn)
+        .vdd     (vdd),
+        .vss     (vss),
+        .inp     (inp),
+        .inn     (inn),
+        .clk     (clk),
+        .range_l (RANGE_L),
+        .trim1   (TRIM[1]),
+        .trim0   (TRIM[0]),
+        .qp      (qp),
+        .qn      (qn)
     );
 
     // Each stimulus line holds the inputs of one clock, set between edges.
@@ -49,6 +57,10 @@ module model_tb;
             end
             #(HALF_PERIOD / 2) clk = 1'b1;
             #(HALF_PERIOD / 2);
+            if ((^{qp, qn}) === 1'bx) begin
+                $display("model_tb: unknown marks at clock %0d", clock + 1);
+                $finish;
+            end
             $fdisplay(counts, "%0d %0d", $countones(qp), $countones(qn));
             #(HALF_PERIOD / 2) clk = 1'b0;
             #(HALF_PERIOD / 2);

@@ -88,6 +88,7 @@ set filetype=binary
 save v(xh.o0) v(xh.o1) v(xh.o2) v(xh.o3) v(xh.o4) v(xh.o5) v(xh.o6) v(xh.o7)
 save v(xh.ob0) v(xh.ob1) v(xh.ob2) v(xh.ob3) v(xh.ob4) v(xh.ob5) v(xh.ob6) v(xh.ob7)
 save v(inp_source) v(range_source) v(trim1_source) v(trim0_source)
+save v(inp) v(range_l) v(trim1) v(trim0)
 tran 0.4n $&stop_time
 write ranges.raw
 .endc

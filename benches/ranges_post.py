@@ -20,7 +20,13 @@ TARGET       = 2.0
 
 STAGES  = [(f"v(xh.o{k})", f"v(xh.ob{k})") for k in range(8)]
 SOURCES = ["v(inp_source)", "v(range_source)", "v(trim1_source)", "v(trim0_source)"]
+PINS    = ["v(inp)", "v(range_l)", "v(trim1)", "v(trim0)"]
 RANGES  = {0: "H", 1: "L"}
+
+# pin sources, as in stimulus.spice
+INPUT_OHM   = 200
+STATIC_OHM  = 1e3
+EDGE_WINDOW = 30e-9                 # a static pin's charge, after its rising edge
 
 
 class RangesError(RuntimeError):
@@ -60,6 +66,39 @@ def frequencies(table, vdd):
     return found
 
 
+def input_resistance(table, vdd):
+    """Least input resistance of each range over the codes, from 0 V to full scale."""
+    current = (table["v(inp_source)"] - table["v(inp)"]) / INPUT_OHM
+    means = {}
+    for code, range_l, level, start, stop in segments(table, vdd):
+        settle = ZERO_SETTLE[range_l] if level == 0 else FULL_SETTLE
+        inside = (table["time"] > start + settle) & (table["time"] < stop)
+        means[(code, range_l, level)] = (np.mean(table["v(inp)"][inside]), np.mean(current[inside]))
+    least = {}
+    for (code, range_l, level), (volts, amps) in means.items():
+        if level == 0:
+            continue
+        low_volts, low_amps = means[(code, range_l, 0.0)]
+        ohms = (volts - low_volts) / (amps - low_amps)
+        least[range_l] = min(least.get(range_l, np.inf), ohms)
+    return least
+
+
+def pin_charge(table, vdd, source, pin):
+    """Largest charge a rising step of a static pin draws, as a capacitance."""
+    time = table["time"]
+    current = (table[source] - table[pin]) / STATIC_OHM
+    edges = measure.crossings(time, table[source], vdd / 2, "rise")
+    if len(edges) == 0:
+        raise RangesError(f"{source} has no rising step")
+    loads = []
+    for edge in edges:
+        inside = (time > edge - 2e-9) & (time < edge + EDGE_WINDOW)
+        t, i = time[inside], current[inside]
+        loads.append(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)) / vdd)
+    return max(loads)
+
+
 def ratios(found):
     """fs_ratio of each trim code."""
     results = {}
@@ -77,12 +116,15 @@ def ratios(found):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    names = [name for pair in STAGES for name in pair] + SOURCES
+    names = [name for pair in STAGES for name in pair] + SOURCES + PINS
     try:
         table = spice.read_raw(folder / "ranges.raw", names=names)
         found = frequencies(table, vdd)
         results = ratios(found)
         worst = measure.farthest(results, TARGET)
+        resistance = input_resistance(table, vdd)
+        loads = {pin: pin_charge(table, vdd, f"v({source}_source)", f"v({pin})")
+                 for pin, source in (("range_l", "range"), ("trim1", "trim1"), ("trim0", "trim0"))}
     except (RangesError, measure.MeasureError, spice.SpiceError) as error:
         print(f"ranges: {error}", file=sys.stderr)
         return 1
@@ -93,6 +135,10 @@ def main():
     for code, ratio in results.items():
         print(f"ranges: code {code} ratio {ratio:.5f}", file=sys.stderr)
     print(f"fs_ratio = {results[worst]:.6g}")
+    print(f"rin_h_kohm = {resistance[0] / 1e3:.6g}")
+    print(f"rin_l_kohm = {resistance[1] / 1e3:.6g}")
+    for pin, load in loads.items():
+        print(f"{pin}_half_ff = {load * 1e15:.6g}")
     return 0
 
 

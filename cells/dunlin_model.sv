@@ -92,14 +92,42 @@ module dunlin_model #(
     parameter real    N3       = 0.0,
     parameter real    N4       = 0.0,
     parameter real    JITTER   = 0.0,
-    parameter integer SEED     = 1
+    parameter integer SEED     = 1,
+    parameter logic   RANGE_L  = 1'b0,    // range the polynomials were fitted in
+    parameter logic [1:0] TRIM = 2'd0,    // trim code they were fitted for
+    parameter real    VDD      = 1.80     // supply they were fitted at, in V
 ) (
-    input  logic       clk,
+    input  real        vdd,
+    input  real        vss,
     input  real        inp,
     input  real        inn,
+    input  logic       clk,
+    input  logic       range_l,
+    input  logic       trim1,
+    input  logic       trim0,
     output logic [7:0] qp,
     output logic [7:0] qn
 );
+
+    localparam real SUPPLY_TOLERANCE = 0.01;
+
+    logic [7:0] marks_p, marks_n;
+    logic       fitted = 1'b0;
+    logic       fits;
+
+    // The polynomials hold for one range, one code and one supply. Any other
+    // setting, or an unknown pin, turns the marks unknown rather than wrong.
+    always @(clk, range_l, trim1, trim0) begin
+        fits = range_l === RANGE_L && {trim1, trim0} === TRIM
+               && vdd - vss - VDD < SUPPLY_TOLERANCE && VDD - (vdd - vss) < SUPPLY_TOLERANCE;
+        if (fitted && !fits)
+            $display("dunlin_model: range_l %b, trim %b%b, supply %.3f V at %0t ns, fitted for %b, %b, %.3f V",
+                     range_l, trim1, trim0, vdd - vss, $time, RANGE_L, TRIM, VDD);
+        fitted = fits;
+    end
+
+    assign qp = fitted ? marks_p : 'x;
+    assign qn = fitted ? marks_n : 'x;
 
     // The halves start a quarter period apart, as two free rings would.
     dunlin_model_half #(
@@ -108,7 +136,7 @@ module dunlin_model #(
     ) half_p (
         .clk (clk),
         .vin (inp),
-        .q   (qp)
+        .q   (marks_p)
     );
 
     dunlin_model_half #(
@@ -117,7 +145,7 @@ module dunlin_model #(
     ) half_n (
         .clk (clk),
         .vin (inn),
-        .q   (qn)
+        .q   (marks_n)
     );
 
 endmodule

@@ -74,21 +74,26 @@ def worse_half(values, halves, worse):
 # Run
 # ----------------------------------------------------------------------------
 
-def parameters(positive, negative, jitter, seed, clocks):
+def parameters(positive, negative, jitter, seed, clocks, code=0, range_l=0, vdd=1.8):
     lines = [f"localparam real P{k} = {value:.12e};" for k, value in enumerate(positive)]
     lines += [f"localparam real N{k} = {value:.12e};" for k, value in enumerate(negative)]
     lines += [
         f"localparam real JITTER = {jitter:.6e};",
         f"localparam integer SEED = {int(seed)};",
         f"localparam integer CLOCKS = {int(clocks)};",
+        f"localparam logic RANGE_L = 1'b{int(range_l)};",
+        f"localparam logic [1:0] TRIM = 2'd{int(code)};",
+        f"localparam real VDD = {float(vdd):.4f};",
     ]
     return "\n".join(lines) + "\n"
 
 
-def run(folder, positive, negative, inputs, jitter=0.0, seed=1):
+def run(folder, positive, negative, inputs, jitter=0.0, seed=1, code=0, range_l=0, vdd=1.8):
     """Counts of both halves for each clock of inputs, an array of (inp, inn) rows.
 
-    positive and negative are the halves' coefficients c0..c4.
+    positive and negative are the halves' coefficients c0..c4, fitted in
+    range range_l for trim code code at supply vdd, which the model's pins
+    are driven with.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -102,7 +107,8 @@ def run(folder, positive, negative, inputs, jitter=0.0, seed=1):
             raise ModelError(f"{tool} is not on PATH")
 
     clocks = len(inputs)
-    (folder / "model_parameters.svh").write_text(parameters(positive, negative, jitter, seed, clocks))
+    (folder / "model_parameters.svh").write_text(parameters(positive, negative, jitter, seed, clocks,
+                                                                       code, range_l, vdd))
     np.savetxt(folder / "stimulus.txt", inputs, fmt="%.9f")
     counts = folder / "counts.txt"
     counts.unlink(missing_ok=True)
@@ -149,7 +155,7 @@ def level_means(folder, positive, negative, levels, clocks, settle, **options):
     return difference[:, settle:].mean(axis=1)
 
 
-def full_scale(folder, positive, negative, clocks=2000, settle=10):
+def full_scale(folder, positive, negative, clocks=2000, settle=10, **options):
     """Mean difference count at +1.8 V minus that at -1.8 V."""
-    means = level_means(folder, positive, negative, [1.0, -1.0], clocks, settle)
+    means = level_means(folder, positive, negative, [1.0, -1.0], clocks, settle, **options)
     return float(means[0] - means[1])
