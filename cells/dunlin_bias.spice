@@ -23,6 +23,10 @@
 * at typical, 0.54% at fast_hot and 0.83% at slow_cold (0.46%, 0.38% and
 * 0.59% a half). At slow_cold the mirrors' gm/Id rises to 10 /V.
 
+* The layout draws the follower mirror as 4 um fingers (twelve of xmp7, ten
+* of xmi) and xmn6 as six 8 um fingers, which LVS merges in parallel, and
+* xmo0..5 as one finger each.
+
 * reference output into vt
 xmo0  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=4 ad=2.61  as=2.61  pd=18.58 ps=18.58 $ 0.375 of xmp3, sets f(0); L = 4 um for area at Vsd(sat) 0.2 V
 xmo1  vt   p    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=4 ad=2.61  as=2.61  pd=18.58 ps=18.58 $ as xmo0

@@ -27,6 +27,9 @@ xrp   p    vss    vss  sky130_fd_pr__res_high_po w=0.35 l=1280 $ about 1.3 Mohm,
 * current at 0 V fell from 4.0 uA to 2.7 uA and HD3 from -64.9 dBc to
 * -53.4 dBc. Both halves share the term, so it costs no matching.
 
+* xrp is drawn as eight 160 um segments in series, which LVS merges into
+* this one device. Their extra heads put the extracted Rp 0.5% above it.
+
 * y is the loop's one high-impedance node, and xcy on it sets the dominant
 * pole. Without it the loop crossed unity at 113 MHz, past the poles at p
 * and x, with 16 degrees, and a current step on y rang for 40 ns. The gate

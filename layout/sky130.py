@@ -183,3 +183,132 @@ class Drawing:
         self.layout.write(str(gds))
         if png:
             save_png(gds, png)
+
+    # ------------------------------------------------------------------------
+    # Finger rows, via stacks, resistor units and MIM capacitors
+    # ------------------------------------------------------------------------
+
+    def stack(self, x, y, top):
+        """Vias from met1 up to metal `top` (met2, met3 or met4) at (x, y)."""
+        self.via1(x, y)
+        if top in ("met3", "met4"):
+            self.via2(x, y)
+        if top == "met4":
+            self.via3(x, y)
+
+    def finger_row(self, kind, x0, y0, width, length, columns, gates, rail, lvt=False):
+        """Vertical gates on one diffusion strip, with a tap rail below.
+
+        columns holds the net of each diffusion column (len(gates) + 1 of
+        them), None for an uncontacted column inside a series stack. Columns
+        on the rail's net are strapped down to it on met1. Gates are
+        contacted above the strip, and each run of gates on one net shares a
+        met1 line; a gate on the rail's net (a dummy) is strapped down to the
+        rail over its own channel. Returns the column and gate centres and
+        the y of the gate line.
+        """
+        pitch = length + 0.29
+        x1 = x0 + len(gates) * pitch + 0.29
+        top = y0 + width
+        self.box("diff", x0, y0, x1, top)
+        self.box("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, top + 0.125)
+        if lvt:
+            self.box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, top + 0.18)
+
+        # tap rail under the strip
+        rail_y = (y0 - 1.0, y0 - 0.5)
+        self.tie_strip(x0, rail_y[0], x1, rail_y[1], "psdm" if kind == "n" else "nsdm")
+        self.box("met1", x0, rail_y[0] - 0.05, x1, rail_y[1] + 0.05)
+        for x in contact_row(x0 + 0.1, x1 - 0.1, 0.5):
+            self.square("mcon", x, (rail_y[0] + rail_y[1]) / 2, CONTACT)
+        if kind == "p":
+            self.box("nwell", x0 - 0.4, rail_y[0] - 0.3, x1 + 0.4, top + 0.4)
+
+        # diffusion columns
+        ys = contact_row(y0 + 0.06, top - 0.06)
+        low, high = min(y0, ys[0] - 0.165), max(top, ys[-1] + 0.165)
+        column_xs = []
+        for index, net in enumerate(columns):
+            x = x0 + 0.145 + index * pitch
+            column_xs.append((x, net))
+            if net is None:
+                continue
+            for y in ys:
+                self.square("licon1", x, y, CONTACT)
+                self.square("mcon", x, y, CONTACT)
+            self.box("li1", x - 0.085, low, x + 0.085, high)
+            self.box("met1", x - 0.115, rail_y[1] if net == rail else low, x + 0.115, high)
+
+        # gates, contacted above the strip
+        gate_y = top + 0.35
+        pad = max(length, 0.33)
+        gate_xs = []
+        for index, net in enumerate(gates):
+            centre = x0 + 0.29 + index * pitch + length / 2
+            gate_xs.append((centre, net))
+            self.box("poly", centre - length / 2, y0 - 0.13, centre + length / 2, top + 0.1)
+            self.box("poly", centre - pad / 2, top + 0.1, centre + pad / 2, gate_y + 0.165)
+            for x in contact_row(centre - pad / 2 + 0.05, centre + pad / 2 - 0.05):
+                self.square("licon1", x, gate_y, CONTACT)
+                self.square("mcon", x, gate_y, CONTACT)
+            self.box("li1", centre - pad / 2, gate_y - 0.165, centre + pad / 2, gate_y + 0.165)
+            if net == rail:
+                self.box("met1", centre - pad / 2, gate_y - 0.145, centre + pad / 2, gate_y + 0.145)
+                self.box("met1", centre - 0.15, rail_y[1], centre + 0.15, gate_y)
+        self.box("npc", x0 + 0.1, gate_y - 0.185, x1 - 0.1, gate_y + 0.185)
+        start = 0
+        while start < len(gates):
+            end = start
+            while end + 1 < len(gates) and gates[end + 1] == gates[start]:
+                end += 1
+            if gates[start] != rail:
+                self.box("met1", gate_xs[start][0] - pad / 2, gate_y - 0.145,
+                         gate_xs[end][0] + pad / 2, gate_y + 0.145)
+            start = end + 1
+        return {"columns": column_xs, "gates": gate_xs, "gate_y": gate_y,
+                "rail": rail_y, "x1": x1, "top": top}
+
+    def track(self, row, net, y, extra=()):
+        """A met2 track at y over a row, with vias on every column of net."""
+        xs = [x for x, column_net in row["columns"] if column_net == net] + list(extra)
+        for x, column_net in row["columns"]:
+            if column_net == net:
+                self.via1(x, y)
+        self.box("met2", min(xs) - 0.165, y - 0.15, max(xs) + 0.165, y + 0.15)
+        return min(xs), max(xs)
+
+    def res_unit(self, x, y, width, length, head=2.08):
+        """res_high_po of one width, body from y + head, heads on met1."""
+        span = length + 2 * head
+        self.box("poly", x, y, x + width, y + span)
+        self.box("poly_res", x, y + head, x + width, y + span - head)
+        slots = max(1, int((width + 0.05) / 0.4))
+        first = x + (width - (slots - 1) * 0.41 - 0.19) / 2
+        for y1, y2 in ((y, y + head + 0.08), (y + span - head - 0.08, y + span)):
+            self.box("li1", x, y1, x + width, y2)
+            self.box("met1", x + 0.03, y1 + 0.03, x + width - 0.03, y2 - 0.03)
+        for slot in range(slots):
+            slot_x = first + 0.41 * slot
+            self.box("licon1", slot_x, y + 0.08, slot_x + 0.19, y + head)
+            self.box("licon1", slot_x, y + span - head, slot_x + 0.19, y + span - 0.08)
+        for row in range(6):
+            for column_x in contact_row(x + 0.06, x + width - 0.06, 0.52):
+                self.square("mcon", column_x, y + 0.18 + 0.36 * row, CONTACT)
+                self.square("mcon", column_x, y + span - 0.18 - 0.36 * row, CONTACT)
+        return span
+
+    def res_implants(self, x1, y1, x2, y2):
+        """rpm, psdm and npc over a block of res_high_po units."""
+        self.box("rpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+        self.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+        self.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+
+    def mim(self, x, y, side, pitch=0.8):
+        """cap_mim_m3_1, side x side, bottom plate met3 0.5 um past capm,
+        top plate met4 joined by a via3 array."""
+        self.box("met3", x - 0.5, y - 0.5, x + side + 0.5, y + side + 0.5)
+        self.box("capm", x, y, x + side, y + side)
+        self.box("met4", x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
+        for via_x in contact_row(x + 0.5, x + side - 0.5, pitch):
+            for via_y in contact_row(y + 0.5, y + side - 0.5, pitch):
+                self.square("via3", via_x, via_y, 0.2)

@@ -97,3 +97,13 @@ Whole CI run over the plan's time and CPU
    tolerances, the model's clock, the reduced deck's settling and level
    count), saved under the gap or moved figures. The run time stands in
    signoff/pending. Shown by that CI run, timed by GNU time (Run times).
+
+Model marks read as unknown after the pins were restored
+   The logic bench's new pin cases reported the model's marks still unknown
+   after range_l, the trim code and the supply were set back, although the
+   marks printed as known hex values (81 and 1f). Cause: Icarus returned 1
+   from ``$isunknown`` on the concatenation ``{model_p, model_n}`` inside
+   the automatic task. Fix: the test reduces the marks with ``^`` and
+   compares the result with 1'bx, in the logic bench and in the model
+   testbench. Shown by ``signoff sim signoff/dunlin.toml logic`` before and
+   after the change (4 failures, then 0).
