@@ -17,12 +17,14 @@ from layout import sky130
 # holds the main and cross inverters of its row side by side, pfets outside,
 # nfets toward the middle, where the cross gates swap rows.
 #
-# The stages are interleaved along x (0, 7, 1, 6, 2, 5, 3, 4), the last four
-# drawn flipped, so that every stage-to-stage run spans one stage and the
-# crossing back to stage 0 sits at the left end next to stage 7.
-ORDER = [0, 7, 1, 6, 2, 5, 3, 4]
+# Every stage is drawn alike, inputs on the left. The stages are interleaved
+# along x, so that the chain runs right over one half of the positions and
+# back left over the other. Stage 7 sits at the left end, and the crossing
+# back to stage 0 lies in a wider gap of its own between them.
+ORDER = [7, 0, 6, 1, 5, 2, 4, 3]
 WIDTH = 2.07            # diffusion of one stage
 PITCH = 2.34            # stage pitch, diffusion spacing 0.27
+GAP   = 1.24            # added to the gap after the first position, for the crossing
 
 # gates, x in a stage: cross inverter then main inverter
 CROSS_N = (0.29, 0.89)
@@ -55,9 +57,27 @@ LICON_P  = [1.93, 2.27, 2.61, 2.95, 3.29]
 LICON_G  = 1.44        # main gate contact, between nfet and pfet
 LICON_S  = 0.39        # cross gate stub contact
 
-# stage-to-stage tracks on met2, y in the o row
-TRACK_RIGHT = 1.00
-TRACK_LEFT  = 1.45
+# stage-to-stage tracks on met2, y in the o row: runs to the right on the
+# middle one, runs to the left alternate between the other two, so that a run
+# arriving from the right passes over its target's own output on another track
+TRACKS = [1.00, 1.40, 1.80]
+TRACK_OF = {1: 1, 2: 1, 3: 1, 4: 0, 5: 2, 6: 0, 7: 2}     # by the node a run carries
+
+# Every node is brought to the capacitance of o6, the heaviest bare one, by a
+# met2 reach on its own track past its output and a met3 stub straight out
+# from its output pad. Both are set from the extracted netlist, node by node,
+# and are the same for o and ob. The ob nodes stay about 1.5% above the o
+# nodes, because ob_k crosses the middle in li where o_k jogs in poly.
+REACH = {0: 0.0, 1: 1.0, 2: 1.34, 3: 1.0, 4: 1.32, 5: 0.94, 6: 0.0, 7: 1.35}
+STUBS = {0: 2.2, 1: 2.36, 2: 2.45, 3: 2.75, 4: 3.0, 5: 0.0, 6: 0.0, 7: 0.0}
+
+# o0 and ob0 have their stub of STUBS at stage 0's inputs and this one at
+# stage 7's outputs
+CROSS_STUB = 1.3
+
+# crossing, x in the gap after the first position
+CROSS_UP   = 2.65      # o0 climbs to met3 here
+CROSS_DOWN = 3.05      # ob0 drops to the ob row here
 
 C = 0.17               # licon and mcon size
 
@@ -73,11 +93,11 @@ class Ring(sky130.Drawing):
 # Stage
 # ----------------------------------------------------------------------------
 
-def stage(ring, origin, flip):
-    """One stage at x = origin, inputs on the left unless flipped."""
+def stage(ring, origin):
+    """One stage at x = origin, inputs on the left."""
 
     def x_of(x):
-        return origin + (WIDTH - x if flip else x)
+        return origin + x
 
     def box(name, x1, y1, x2, y2, both=True):
         ring.box(name, x_of(x1), y1, x_of(x2), y2)
@@ -167,22 +187,29 @@ def tap_stack(ring, x, y):
     ring.box("mcon", x - h, y - h, x + h, y + h)
     ring.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
     ring.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    ring.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
 
-def run(ring, x1, x2, y, name=None, extend=0.0):
-    """Stage-to-stage run on met2 between drain stacks at x1 and x2."""
+def run(ring, x1, x2, y, reach=0.0):
+    """Stage-to-stage run on met2 between drain stacks at x1 and x2,
+    reaching back past x1 by reach."""
     tap_stack(ring, x1, y)
     tap_stack(ring, x2, y)
-    left, right = min(x1, x2) - 0.16, max(x1, x2) + 0.16
-    if x2 > x1:
-        right += extend
-    else:
-        left -= extend
-    ring.box("met2", left, y - 0.07, right, y + 0.07)
-    for x in (x1, x2):
-        ring.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-    if name:
-        ring.label("met2", name, x1 + (0.4 if x2 > x1 else -0.4), y)
+    back = reach if x2 > x1 else -reach
+    ring.box("met2", min(x1 - back, x2) - 0.07, y - 0.07, max(x1 - back, x2) + 0.07, y + 0.07)
+
+
+def stub(ring, x, y, length):
+    """met3 stub from a drain stack, straight away from the vss rail."""
+    if length <= 0:
+        return
+    ring.via2(x, y)
+    sign = 1 if y > 0 else -1
+    ring.box("met3", x - 0.15, y, x + 0.15, y + sign * length)
+
+
+def origin(position):
+    return position * PITCH + (GAP if position > 0 else 0.0)
 
 
 def main(argv):
@@ -192,24 +219,23 @@ def main(argv):
     # stages
     columns = {}
     for position, index in enumerate(ORDER):
-        origin = position * PITCH
-        flip = index >= 4
-        x_of = stage(ring, origin, flip)
-        columns[index] = (x_of(sum(DRAIN_IN) / 2), x_of(sum(DRAIN_OUT) / 2), flip)
+        x_of = stage(ring, origin(position))
+        columns[index] = (x_of(sum(DRAIN_IN) / 2), x_of(sum(DRAIN_OUT) / 2))
 
     left = -0.46
-    right = len(ORDER) * PITCH + 0.19
+    end = origin(len(ORDER) - 1) + WIDTH
+    right = end + 0.46
     strap = (right + 0.16, right + 0.46)
 
     # implants of the rows
-    end = (len(ORDER) - 1) * PITCH + WIDTH
     for sign in (1, -1):
         ring.box("nsdm", -0.125, sign * (N_DIFF[0] - 0.125), end + 0.125, sign * (N_DIFF[1] + 0.125))
         ring.box("psdm", -0.125, sign * (P_DIFF - 0.125), end + 0.125, sign * (P_MAIN + 0.125))
 
-    # substrate taps between stages, on the vss rail
-    for position in range(len(ORDER) + 1):
-        centre = position * PITCH - 0.135
+    # substrate taps at both ends and in every gap, on the vss rail
+    centres = [-0.135] + [(origin(position) - PITCH + WIDTH + origin(position)) / 2
+                          for position in range(1, len(ORDER))] + [end + 0.135]
+    for centre in centres:
         ring.box("tap", centre - 0.325, -0.48, centre + 0.325, 0.48)
         ring.box("psdm", centre - 0.45, -0.605, centre + 0.45, 0.605)
         ring.box("licon1", centre - C / 2, -C / 2, centre + C / 2, C / 2)
@@ -236,36 +262,32 @@ def main(argv):
     ring.box("met1", strap[0], -rail, strap[1], rail)
     ring.label("met1", "vt", left + 0.3, N_TAP[0] + 0.12 + C / 2)
 
-    # stage-to-stage runs, outputs named as in the schematic
-    equal = 2 * PITCH - (DRAIN_OUT[0] + DRAIN_OUT[1]) / 2 + (DRAIN_IN[0] + DRAIN_IN[1]) / 2
-    for index in range(7):
-        source, target = columns[index], columns[index + 1]
-        x1, x2 = source[1], target[0]
-        track = TRACK_LEFT if source[2] else TRACK_RIGHT
-        extend = equal - abs(x2 - x1)
-        run(ring, x1, x2, track, f"o{index + 1}", extend)
-        run(ring, x1, x2, -track, f"ob{index + 1}", extend)
+    # stage-to-stage runs, o and ob alike, with their stubs at the output
+    for node in range(1, len(ORDER)):
+        x1, x2 = columns[node - 1][1], columns[node][0]
+        track = TRACKS[TRACK_OF[node]]
+        label = x1 + (0.4 if x2 > x1 else -0.4)
+        for sign, name in ((1, f"o{node}"), (-1, f"ob{node}")):
+            run(ring, x1, x2, sign * track, REACH[node])
+            stub(ring, x1, sign * track, STUBS[node])
+            ring.label("met2", name, label, sign * track)
 
-    # crossing back to stage 0: ob0 drops to the ob row on met2, o0 climbs
-    # to the o row on met3 over it
+    # crossing back to stage 0: ob0 drops to the ob row on met2, o0 climbs to
+    # the o row on met3 over it; both have a stub at each end
     x1, x2 = columns[7][1], columns[0][0]
-    y = TRACK_LEFT
-    down, up = 0.80, 1.30
+    y = TRACKS[0]
     for x, sign in ((x1, 1), (x1, -1), (x2, 1), (x2, -1)):
         tap_stack(ring, x, sign * y)
-        ring.box("met2", x - 0.16, sign * y - 0.13, x + 0.16, sign * y + 0.13)
-    ring.box("met2", down - 0.07, y - 0.07, x1, y + 0.07)
-    ring.box("met2", down - 0.07, -y - 0.07, down + 0.07, y + 0.07)
-    ring.box("met2", x2, -y - 0.07, down + 0.07, -y + 0.07)
-    ring.label("met2", "ob0", x1 - 0.4, y)
-    ring.box("met2", up, -y - 0.07, x1, -y + 0.07)
-    for x, y_via in ((up, -y), (x2, y)):
-        ring.box("met2", x - 0.185, y_via - 0.185, x + 0.185, y_via + 0.185)
-        ring.box("via2", x - 0.1, y_via - 0.1, x + 0.1, y_via + 0.1)
-        ring.box("met3", x - 0.185, y_via - 0.185, x + 0.185, y_via + 0.185)
-    ring.box("met3", up - 0.15, -y, up + 0.15, y + 0.15)
-    ring.box("met3", x2, y - 0.15, up + 0.15, y + 0.15)
-    ring.label("met2", "o0", x1 - 0.4, -y)
+        stub(ring, x, sign * y, STUBS[0] if x == x2 else CROSS_STUB)
+    ring.box("met2", x1, y - 0.07, CROSS_DOWN + 0.07, y + 0.07)
+    ring.box("met2", CROSS_DOWN - 0.07, -y - 0.07, CROSS_DOWN + 0.07, y + 0.07)
+    ring.box("met2", CROSS_DOWN - 0.07, -y - 0.07, x2, -y + 0.07)
+    ring.label("met2", "ob0", x1 + 0.35, y)
+    ring.box("met2", x1, -y - 0.07, CROSS_UP, -y + 0.07)
+    ring.via2(CROSS_UP, -y)
+    ring.box("met3", CROSS_UP - 0.15, -y, CROSS_UP + 0.15, y + 0.15)
+    ring.box("met3", CROSS_UP - 0.15, y - 0.15, x2, y + 0.15)
+    ring.label("met2", "o0", x1 + 0.35, -y)
 
     ring.write(gds, argv[argv.index("--png") + 1] if "--png" in argv else None)
 
