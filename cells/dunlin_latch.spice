@@ -43,12 +43,4 @@ xsr_bpb   qb    q     vdd   vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1
 xsr_bna   qb    onb   qx2   vss sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ stacked pair, fall as fast as the rise
 xsr_bnb   qx2   q     vss   vss sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ stacked pair, fall as fast as the rise
 
-* estimated wire loads
-cw_pp     pp    vss   0.2f
-cw_pn     pn    vss   0.2f
-cw_op     op    vss   0.3f
-cw_on     on    vss   0.3f
-cw_opb    opb   vss   0.2f
-cw_onb    onb   vss   0.2f
-
 .ends dunlin_latch

@@ -125,3 +125,21 @@ Latch bench decided before its first edge on the shared stimulus
    at 1.73 ns against 1.74 ns before.
 :Run: ``signoff sim signoff/dunlin.toml latch --corner slow_cold``, before
    and after.
+
+Drawn latch decided the wrong way at every corner
+-------------------------------------------------
+
+:Symptom: The first drawing of dunlin_latch was clean in DRC and LVS, but
+   its extracted netlist gave the wrong decision for 10 mV at every common
+   mode and corner, so latch_resolve gave no value.
+:Cause: op and on ran on met2 tracks across the whole 25.7 um cell, because
+   the regenerating pairs, the cross gates and the buffers were placed far
+   apart. Each carried about 7.5 fF of wiring against the 0.3 fF estimate,
+   with 2.3 fF between them and 2.1 fF to each side of the SR hold. inp and
+   inn carried 3 fF and were kicked by 90 mV and 132 mV through the ring's
+   1 Mohm after the clock edge. With the extracted wiring on op and on
+   deleted, the same devices decided correctly.
+:Fix: The cell was placed again with the regenerating pairs, resets and
+   buffers beside the symmetry axis, so op and on span a few microns.
+:Run: ``signoff run signoff/dunlin_latch.toml`` on the first drawing, and
+   ngspice runs of its extracted netlist with groups of wiring removed.

@@ -140,3 +140,22 @@ Configurations of the drawn cells searched other codes
    at typical and fast_hot, as sign-off does.
 :Run: ``bash .ci/run`` in a fresh clone at commit 4d6f9d6, then
    ``signoff sim signoff/dunlin_tune.toml vtof --corner typical,fast_hot``.
+
+Drawn ring's node capacitances spread by 15%
+--------------------------------------------
+
+:Symptom: With the last four stages drawn mirrored and the loop-end crossing
+   beside stage 0, the extracted wiring was 2.63 fF on o0 and 2.14 fF on o4
+   against a mean of 2.29 fF (+14.8% and -6.5%). A first redraw with every
+   stage alike put o5 and ob5 15% to 17% above the mean.
+:Cause: The crossing loaded o0 and ob0, and the mirrored stages wired their
+   runs differently. In the redraw, the long leftward run lay between two
+   parallel tracks and coupled 0.4 fF more to each.
+:Fix: Every stage is drawn alike, the crossing sits in a gap of its own
+   between stage 7 and stage 0, rightward runs take the middle of three
+   tracks and leftward runs the outer two, and each node's reach is padded
+   to the heaviest. The spread is +1.3% and -1.6% (ring_node_spread), at the
+   cost of 0.71 fF more wiring a node: the span at slow_cold fell from
+   23.63 MHz to 22.51 MHz against the 20 MHz row.
+:Run: ``signoff extract signoff/dunlin_ring.toml`` of each draft, then
+   ``signoff run signoff/dunlin_ring.toml``.

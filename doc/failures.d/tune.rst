@@ -218,3 +218,19 @@ Range windows hid a settling error
    now settle for 500 ns in range H and 300 ns in range L before their
    windows. Shown by the ranges bench against a long-window reference deck
    on the same cells at typical and slow_cold.
+
+Reference fault no longer caught on the drawn reference
+-------------------------------------------------------
+
+:Symptom: The planted loss of xrp, the reference's supply-slope resistor,
+   took the model's SNDR at fast_hot to 47.8 dB on the schematic, but with
+   the reference drawn and the resistor dropped from the schematic and the
+   drawing alike it gave 52.6 dB, over the 50 dB row.
+:Cause: On the extracted cells the trim search picks code 0 at fast_hot in
+   place of code 1, where the bent curve near 0 V costs less (HD3 -51.3 dBc
+   on the worse half). Two other slips of the bias were tried at fast_hot: a
+   follower mirror at 2/3 in place of 5/6 (51.5 dB, and 60.2 dB and 59.5 dB
+   at typical and slow_cold) and Rp halved (59.9 dB).
+:Fix: None. The fault stays planted and stands in signoff/pending.
+:Run: ``signoff sim signoff/dunlin.toml model --corner fast_hot --samples 0``
+   on copies of the tree with each slip applied.
