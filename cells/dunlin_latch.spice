@@ -13,10 +13,10 @@ xpre_ldn  pn    pn    vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  ad=0.1
 
 * latch, regenerates while clk is low
 xlat_tail ltail clk   vdd   vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ resolve time at slow_cold
-xlat_inp  an    pp    ltail vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.160 as=0.160 pd=1.68 ps=1.68 $ gain against kickback into pp and pn
-xlat_inn  ap    pn    ltail vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.160 as=0.160 pd=1.68 ps=1.68 $ gain against kickback into pp and pn
-xlat_pup  op    on    ap    vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xlat_pun  on    op    an    vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xlat_inp  an    pp    ltail vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ long against kickback into pp and pn, wide for resolve time
+xlat_inn  ap    pn    ltail vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ long against kickback into pp and pn, wide for resolve time
+xlat_pup  op    on    ap    vdd sky130_fd_pr__pfet_01v8     w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ resolve time at slow_cold, as wide as the row
+xlat_pun  on    op    an    vdd sky130_fd_pr__pfet_01v8     w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ resolve time at slow_cold, as wide as the row
 xlat_pdp  op    on    vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt, regenerates from op near 0.5 V at slow_cold
 xlat_pdn  on    op    vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt, regenerates from on near 0.5 V at slow_cold
 

@@ -63,7 +63,7 @@ C          = sky130.CONTACT
 # at both ends of its group.
 LATCH_CENTRE = {
     "n": ("n", 0.42, True, ["op", ("on", 0.15), "vss", ("op", 0.15), "on"]),
-    "p": ("p", 0.42, False, ["vdd", ("vdd", 0.15), "vdd"]),
+    "p": ("p", 0.75, False, ["vdd", ("vdd", 0.15), "vdd"]),
 }
 LATCH_LEFT = {
     "n": [
@@ -73,13 +73,13 @@ LATCH_LEFT = {
         ("n", 0.64, False, ["vss", ("qb", 0.15), "qx1", ("opb", 0.15), "q"], 0.2),
     ],
     "p": [
-        ("p", 0.42, False, ["op", ("on", 0.15), "ap"]),
-        ("p", 0.42, False, ["vdd", ("vdd", 0.15), "vdd"]),
+        ("p", 0.75, False, ["op", ("on", 0.15), "ap"]),
+        ("p", 0.75, False, ["vdd", ("vdd", 0.15), "vdd"]),
         ("p", 0.42, False, ["opb", ("op", 0.15), "vdd", ("opb", 0.15), "q", ("qb", 0.15), "vdd"], 0.8),
         ("p", 0.75, False, ["vdd", ("clk", 0.15), "ltail"], 0.1),
-        ("p", 0.55, True,  ["vdd", ("vdd", 0.35), "vdd"]),
-        ("p", 0.55, True,  ["ltail", ("pn", 0.35), "ap"]),
-        ("p", 0.55, True,  ["vdd", ("vdd", 0.35), "vdd"]),
+        ("p", 0.75, True,  ["vdd", ("vdd", 0.35), "vdd"]),
+        ("p", 0.75, True,  ["ltail", ("pn", 0.35), "ap"]),
+        ("p", 0.75, True,  ["vdd", ("vdd", 0.35), "vdd"]),
     ],
 }
 PRE_CENTRE = {

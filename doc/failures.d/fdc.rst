@@ -132,14 +132,30 @@ Drawn latch decided the wrong way at every corner
 :Symptom: The first drawing of dunlin_latch was clean in DRC and LVS, but
    its extracted netlist gave the wrong decision for 10 mV at every common
    mode and corner, so latch_resolve gave no value.
-:Cause: op and on ran on met2 tracks across the whole 25.7 um cell, because
-   the regenerating pairs, the cross gates and the buffers were placed far
-   apart. Each carried about 7.5 fF of wiring against the 0.3 fF estimate,
-   with 2.3 fF between them and 2.1 fF to each side of the SR hold. inp and
-   inn carried 3 fF and were kicked by 90 mV and 132 mV through the ring's
-   1 Mohm after the clock edge. With the extracted wiring on op and on
-   deleted, the same devices decided correctly.
-:Fix: The cell was placed again with the regenerating pairs, resets and
-   buffers beside the symmetry axis, so op and on span a few microns.
+:Cause: The inp and inn tracks ran from the cell's sides to its centre and
+   coupled 1.1 fF each to clk and about 0.5 fF to opb, onb and qb. Through
+   the ring's 1 Mohm the clock edge kicked the inputs to 0.35 V and 0.38 V,
+   33 mV of differential the wrong way. op and on also ran across the whole
+   25.7 um cell with about 7.5 fF each, against the 0.3 fF estimated.
+:Fix: inp, inn and q are labelled at their own gate heads (0.33 fF on
+   each input), and the cell was placed again in two bands with the latch
+   core on the symmetry axis, which took op and on to 4.1 fF.
 :Run: ``signoff run signoff/dunlin_latch.toml`` on the first drawing, and
-   ngspice runs of its extracted netlist with groups of wiring removed.
+   single-case ngspice runs of its extracted netlist.
+
+Drawn latch resolved in 3.19 ns at slow_cold
+--------------------------------------------
+
+:Symptom: With the right decision, the second drawing resolved 10 mV in
+   3.19 ns at slow_cold against the 3 ns row (1.35 ns at typical).
+:Cause: The latch ran short of current into its wiring. On the extracted
+   netlist a latch input pair 1.5 times wider gave 2.66 ns, regenerating
+   pfets 1.5 times wider 3.04 ns and a tail 1.33 times wider 3.11 ns, while
+   wider regenerating nfets were slower (3.23 ns), because they load op and
+   on.
+:Fix: The latch input pair and the regenerating pfets are 0.75 um wide,
+   which the drawn pfet row already takes. latch_resolve is 2.54 ns at
+   slow_cold, and the kickback at fast_hot is 0.205 fC against the 0.4 fC
+   budget.
+:Run: ``signoff sim signoff/dunlin_latch.toml latch`` at each corner, before
+   and after.
