@@ -195,8 +195,10 @@ def convert(table, vdd):
 
 def pulse_shape(time, wave, vdd, start):
     """Duty cycle in percent, and mean 10-90% rise and fall times, after start."""
+    # The run stops 1 ns after the last rising edge at the clock pin, which
+    # reaches the FDC pins through the tree too late to be whole at slow_cold.
     def after(values):
-        return values[values > start]
+        return values[(values > start) & (values < time[-1] - PERIOD / 2)]
 
     rises = after(measure.crossings(time, wave, vdd / 2, "rise"))
     falls = after(measure.crossings(time, wave, vdd / 2, "fall"))

@@ -49,3 +49,19 @@ Larger conversion time step saves nothing
    FDC edges set the step, and moved the ring frequencies by up to 0.4%.
    The step stays at 0.2 ns. Shown by conv at typical on a copy of the tree
    with the larger step, against the same bench unchanged.
+
+Clock edge cut by the end of the conversion run
+-----------------------------------------------
+
+:Symptom: With every drawn cell extracted, conv at slow_cold converted its
+   five levels and fitted its polynomial, then failed with "clock pin edge
+   at 2.803e-06 s is not whole".
+:Cause: The run stops 1 ns after the last rising edge at the clock pin.
+   The extracted latches load the clock tree more, and at slow_cold the
+   edge at the FDC pins rose in 712 ps, so the last one had not reached 90%
+   when the run stopped.
+:Fix: The clock's shape is taken from edges at least half a period before
+   the run's end. Read again from the same run, the duty cycle was 50.0%
+   and the rise and fall times 712 ps and 536 ps at both branches.
+:Run: ``signoff sim signoff/dunlin.toml conv --corner slow_cold`` at commit
+   e080994, then its conv.raw read again by the bench's own functions.
