@@ -159,3 +159,20 @@ Drawn latch resolved in 3.19 ns at slow_cold
    budget.
 :Run: ``signoff sim signoff/dunlin_latch.toml latch`` at each corner, before
    and after.
+
+Power over its row with the latches extracted
+---------------------------------------------
+
+:Symptom: With every drawn cell extracted, conv at typical gave 660.0 uW
+   at mid-scale against the 600 uW row, 518.4 uW with the latches as
+   schematics. The FDC cells took 319.9 uW and the clock tree 115.1 uW,
+   against the plan's 320 uW and 75 uW, and the cores and reference 202.4
+   uW against 150 uW.
+:Cause: The drawn latch carries 47.8 fF of wiring against the 1.4 fF that
+   its schematic estimated, on nodes that swing once a clock (op, on, q, qb,
+   ap, an and the clock pin). Its latch pair and regenerating pfets were also
+   widened to 0.75 um for the resolution time, and the clock tree drives
+   the heavier clock pins.
+:Fix: None yet. A latch drawn for power, with op, on and the clock run
+   short, is the next step. The row stands in signoff/pending.
+:Run: The whole CI run of commit 1d0779e (conv at typical).
