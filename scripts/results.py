@@ -20,8 +20,9 @@ SHEET_END = ".. end of characteristics"
 
 # figures of the model bench come from the model, the logic's from RTL and
 # the flow's from the routed netlist, the rest from SPICE
+# A bench whose every listed cell is drawn runs on "configured" netlists.
 SOURCE = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted", "c": "extracted",
-          "rc": "extracted"}
+          "rc": "extracted", "configured": "extracted"}
 BENCH_SOURCE = {"model": "model", "logic": "RTL in Icarus", "flow": "routed netlist"}
 # figures of the model bench read from its SPICE V-to-f levels, not the model
 SPICE_FIGURES = {"model.fmax_worst_mhz", "model.span_worst_mhz", "model.hd3_worst_dbc"}
