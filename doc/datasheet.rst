@@ -44,50 +44,82 @@ and on their match.
 =======
 
 The analog macro dunlin_adc and the back-end dunlin_backend have the
-following pins. Static inputs are 1.8 V CMOS levels.
+following pins. Static inputs are 1.8 V CMOS levels. The loads and input
+resistances come from the run named in section 4: inp and inn from the
+conversion at each corner (range H, whole converter) and from the ranges
+bench (one half, both ranges, every trim code, the least value), the clock
+pin from the charge that it draws each cycle in the conversion at mid-scale,
+and the static pins from the charge of each rising step in the ranges bench,
+taken twice because both halves share them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 64
+   :widths: 16 12 16 26 30
 
    * - Pin
-     - Direction
+     - Type
+     - Voltage range
+     - Load or input resistance
      - Function
-   * - vdd_ref, vdd_core_p, vdd_core_n, vdd_fdc_p, vdd_fdc_n, vdd_clk
+   * - vdd
      - supply
-     - 1.62 V to 1.98 V, all joined to one supply on the chip; one pin per
-       block group (shared bias reference, each half's analog core, each
-       half's FDC cells, clock tree) so that each group's current can be
-       metered
+     - 1.62 V to 1.98 V
+     - 659.9 uW at typical and mid-scale
+     - In the schematic, five groups (vdd_ref, vdd_core_p, vdd_core_n,
+       vdd_fdc_p, vdd_fdc_n, vdd_clk) so that each group's current can be
+       metered; they join vdd at the macro
    * - vss
      - supply
+     - 0 V
+     -
      - ground
    * - inp, inn
      - analog in
-     - range H 0 V to 1.8 V, range L 0 V to 0.9 V, each behind a 200 ohm
-       source
+     - range H 0 V to 1.8 V, range L 0 V to 0.9 V, 1.98 V at most
+     - range H 38.8 kohm at typical and at least 35.7 kohm, range L 54.1 kohm at typical and at least 50.8 kohm
+     - each behind a 200 ohm source
    * - clk
-     - in
+     - digital in
+     - 0 V to vdd
+     - 11.5 fF at typical, 6.7 fF to 11.5 fF over the corners, as charge a cycle over vdd
      - 100 MHz, 50% duty cycle
    * - range_l
-     - in, static
+     - digital in, static
+     - 0 V to vdd
+     - 26.2 fF at typical, 25.7 fF to 26.6 fF over the corners
      - 1 selects range L
    * - trim1, trim0
-     - in, static
+     - digital in, static
+     - 0 V to vdd
+     - trim1 36.0 fF at typical, 35.9 fF to 36.4 fF over the corners; trim0 33.3 fF at typical, 33.2 fF to 33.7 fF over the corners
      - trim code, shared by both halves
    * - qp0 to qp7, qn0 to qn7
-     - out
+     - digital out
+     - 0 V to vdd
+     - kit xor2_1 output, loaded by one inv_1 input in every bench
      - stage toggle marks, valid from the rising clock edge plus
        clock-to-output until the next rising edge
    * - rst
      - in (back-end)
+     - 0 V to vdd
+     - not measured, set by the routed back-end
      - synchronous reset of count and sinc3
    * - y[21:0]
      - out (back-end)
+     - 0 V to vdd
+     - not measured, set by the routed back-end
      - decimated output, two's complement, registered
    * - valid
      - out (back-end)
+     - 0 V to vdd
+     - not measured, set by the routed back-end
      - one clock wide strobe with each new y, every 50 clocks
+
+A digital top takes cells/dunlin_adc.v, which holds these pins of
+dunlin_adc and nothing else. The real-number model cells/dunlin_model.sv
+takes the same pins, with vdd, vss, inp and inn as reals, and turns its marks
+unknown under a range, trim code or supply other than those its polynomials
+were fitted for.
 
 3. Operating conditions
 =======================
@@ -150,15 +182,17 @@ marks it yet.
 Each figure is labelled by its source. A model figure comes from the
 real-number model with polynomials fitted at the corner. A schematic figure
 comes from ngspice on the blocks' netlists with junction areas and estimated
-wire loads, where the drawn tuning network and ring are simulated from their
-extracted netlists (capacitance only). An extracted figure comes from a
-configuration of one drawn cell, with the other drawn cell extracted and the
-rest schematic. The logic's figures come from its register-transfer code in
-Icarus and from the routed decimator.
+wire loads, where every drawn cell (tuning network, ring, bias reference,
+bias, start leak and latch) is simulated from its extracted netlist
+(capacitance only), so that only the clock tree's kit cells and the wiring
+between blocks stay schematic. An extracted figure comes from a
+configuration of one drawn cell, with the other drawn cells extracted and
+the clock tree schematic. The logic's figures come from its register-transfer
+code in Icarus and from the routed decimator.
 
 .. characteristics: written by scripts/results.py
 
-The figures below come from the last whole run of CI (bash .ci/run in a fresh clone with an empty HOME, commit 8ef5c26), one line per row of the specification
+The figures below come from bash .ci/run in a fresh clone with an empty HOME, commit 89a4678, one line per row of the specification
 and of the design's own bounds. The worst figure is the one nearest its limit.
 
 .. list-table::
@@ -176,113 +210,113 @@ and of the design's own bounds. The worst figure is the one nearest its limit.
    * - conversion_typical
      - Five DC levels at typical, least rise of mean difference count
      - at least 0.5 count
-     - 1.725
-     - 1.725
+     - 1.625
+     - 1.625
      - typical
-     - schematic, ring and tune extracted
+     - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - conversion
      - Five DC levels, least rise of mean difference count
      - at least 0.5 count
-     - 1.725
-     - 1.475
+     - 1.625
+     - 1.4
      - slow_cold
-     - schematic, ring and tune extracted
+     - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - model_agreement
      - Model against transistors, worst mean-count error per level
      - at most 1.5 %FS
-     - 0.5615
-     - 0.6617
-     - slow_cold
-     - schematic, ring and tune extracted
+     - 0.599
+     - 0.599
+     - typical
+     - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - power
      - Power at mid-scale, both halves, FDC, clock tree and inputs
      - at most 600 uW
-     - 518.4
-     - 518.4
+     - 659.9
+     - 659.9
      - typical
-     - schematic, ring and tune extracted
-     - met
+     - schematic, bias and bias_ref and latch and ring and start and tune extracted
+     - unmet
    * - hd3
      - Single-half static V-to-f HD3 at full scale, range H
      - at most -52 dBc
-     - -61.79
-     - -59.21
-     - fast_hot
-     - schematic, ring and tune extracted
+     - -66.67
+     - -59.5
+     - slow_cold
+     - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - ring_fmax
      - Highest ring frequency over the input range
      - at most 45 MHz
-     - 39.08
-     - 41.79
+     - 36.47
+     - 38.98
      - fast_hot
-     - schematic, ring and tune extracted
+     - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - ring_span
      - Ring frequency span over the whole input range
      - at least 20 MHz
      - not run
-     - 23.62
+     - 22.04
      - slow_cold
-     - schematic, ring and tune extracted
+     - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - startup
      - Ring start-up from rest and from its latched states
      - at most 1000 ns
-     - 376.9
-     - 652.1
+     - 407.4
+     - 703.9
      - slow_cold
-     - schematic, ring and tune extracted
+     - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - range_ratio
      - Range H to range L full-scale ratio
      - 1.94 to 2.06
-     - 1.99
-     - 1.985
-     - fast_hot
-     - schematic, ring and tune extracted
+     - 1.991
+     - 1.989
+     - slow_cold
+     - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - range_ratio_mismatch
      - Range H to range L full-scale ratio, mismatch samples
      - 1.94 to 2.06
      - mean 1.99
      - 1.984
-     - typical sample 6
-     - schematic, ring and tune extracted
+     - typical sample 8
+     - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - latch_resolve
      - Sampling latch resolves 10 mV
      - at most 3 ns
      - not run
-     - 1.734
+     - 2.539
      - slow_cold
-     - schematic
+     - schematic, latch extracted
      - met
    * - sndr
      - SNDR, -1 dBFS at 150 kHz in 500 kHz, range H
      - at least 50 dB
-     - 62.57
-     - 58.12
+     - 60.95
+     - 57.88
      - fast_hot
      - model
      - met
    * - sndr_typical
      - SNDR at typical, -1 dBFS at 150 kHz in 500 kHz
      - at least 58 dB
-     - 62.57
-     - 62.57
+     - 60.95
+     - 60.95
      - typical
      - model
      - met (stretch)
    * - hd2_mismatch
      - HD2 with mismatched halves
      - at most -55 dBc
-     - mean -75.86
-     - -64.98
-     - typical sample 5
+     - mean -78.39
+     - -75.12
+     - typical sample 3
      - model
      - met (stretch)
    * - logic_bench
@@ -328,113 +362,145 @@ and of the design's own bounds. The worst figure is the one nearest its limit.
    * - latch_kickback
      - Latch kickback onto a ring node per clock
      - at most 0.4 fC
-     - 0.0233
-     - 0.1067
+     - 0.09054
+     - 0.2048
      - fast_hot
-     - schematic
+     - schematic, latch extracted
      - met
    * - start_leak
      - Start leak current against the ring current, at 0 V and 1.8 V
      - at most 5 %
-     - 1.568
-     - 2.586
+     - 1.567
+     - 2.563
      - slow_cold
-     - schematic, ring and tune extracted
+     - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - sndr_mismatch
      - SNDR with mismatched halves, -1 dBFS at 150 kHz in 500 kHz
      - at least 50 dB
-     - mean 59.96
-     - 57.57
-     - fast_hot sample 2
+     - mean 60.02
+     - 55.27
+     - fast_hot sample 1
      - model
      - met
    * - fmax_mismatch
      - Highest ring frequency of either half over the input range, mismatch samples
      - at most 45 MHz
-     - mean 41.82
-     - 42.01
-     - fast_hot sample 1
-     - schematic, ring and tune extracted
+     - mean 38.96
+     - 39.15
+     - fast_hot sample 2
+     - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - span_mismatch
      - Smaller ring frequency span of the halves, mismatch samples
      - at least 20 MHz
-     - mean 23.52
-     - 23.43
+     - mean 21.89
+     - 21.77
      - slow_cold sample 2
-     - schematic, ring and tune extracted
+     - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - hd3_mismatch
      - Larger single-half static V-to-f HD3 of the halves, mismatch samples
      - at most -52 dBc
-     - mean -58.21
-     - -55.34
-     - fast_hot sample 5
-     - schematic, ring and tune extracted
+     - mean -57.7
+     - -53.21
+     - fast_hot sample 1
+     - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - bias_conductance
      - Least net conductance at vt over the network's own, every code and range
      - at least 0.1
-     - 0.1577
-     - 0.1456
+     - 0.1559
+     - 0.145
      - fast_hot
-     - schematic, ring and tune extracted
+     - extracted
      - met
    * - bias_conductance_mismatch
      - Net conductance at vt over the network's own, mismatch samples
      - at least 0.1
-     - mean 0.1588
-     - 0.1548
-     - typical sample 2
-     - schematic, ring and tune extracted
+     - mean 0.1591
+     - 0.1547
+     - typical sample 1
+     - extracted
      - met
    * - bias_hysteresis
      - Ring frequency, ramp up against ramp down, share of the span
      - at most 0.1 %
-     - 0.0109
-     - 0.02116
-     - fast_hot
-     - schematic, ring and tune extracted
+     - 0.02095
+     - 0.02794
+     - slow_cold
+     - extracted
      - met
    * - bias_hysteresis_vt
      - vt, ramp up against ramp down
      - at most 500 uV
-     - 13.04
-     - 40.11
+     - 33.73
+     - 45.58
      - fast_hot
-     - schematic, ring and tune extracted
+     - extracted
      - met
    * - bias_reference_margin
      - Phase margin of the Vgs/R reference loop
      - at least 60 deg
-     - 77.26
-     - 77.26
+     - 77.32
+     - 77.32
      - typical
-     - schematic, ring and tune extracted
+     - extracted
      - met
    * - bias_follower_gain
      - Peak return ratio of the follower loop at vt, ring left out
      - at most 0.9
-     - 0.8268
-     - 0.8331
+     - 0.8289
+     - 0.8343
      - fast_hot
-     - schematic, ring and tune extracted
-     - met
-   * - dunlin_ring: ring_span
-     - Ring frequency span over the whole input range, drawn ring
-     - at least 20 MHz
-     - not run
-     - 23.63
-     - slow_cold
      - extracted
      - met
    * - dunlin_tune: hd3
      - Single-half static V-to-f HD3 at full scale, range H, drawn tuning network
      - at most -52 dBc
-     - -62.64
-     - -58.61
+     - -64.07
+     - -57.29
      - fast_hot
+     - extracted
+     - met
+   * - dunlin_ring: ring_span
+     - Ring frequency span over the whole input range, drawn ring
+     - at least 20 MHz
+     - not run
+     - 22.51
+     - slow_cold
+     - extracted
+     - met
+   * - dunlin_ring: ring_node_spread
+     - Extracted capacitance of o0..o7 and ob0..ob7, farthest from their mean
+     - at most 2 %
+     - 1.547
+     - 1.547
+     - typical
+     - extracted
+     - met
+   * - dunlin_bias: bias_reference_margin
+     - Phase margin of the Vgs/R reference loop, drawn reference and bias
+     - at least 60 deg
+     - 77.32
+     - 77.32
+     - typical
+     - extracted
+     - met
+   * - dunlin_latch: latch_resolve
+     - Sampling latch resolves 10 mV, drawn latch
+     - at most 3 ns
+     - not run
+     - 2.539
+     - slow_cold
+     - extracted
+     - met
+   * - dunlin_start: start_leak
+     - Start leak current against the ring current, at 0 V and 1.8 V, drawn leak
+     - at most 5 %
+     - 1.568
+     - 2.566
+     - slow_cold
      - extracted
      - met
 
@@ -526,28 +592,28 @@ minus that at -1.8 V, with the searched code.
      - Full scale (counts)
    * - typical
      - 0
-     - 62.6
-     - -101.5
-     - -65.1
-     - 9.4
-     - 3.61
-     - 8.907
+     - 61.0
+     - -87.2
+     - -62.9
+     - 9.8
+     - 3.58
+     - 8.346
    * - slow_cold
      - 0
-     - 61.3
-     - -91.8
-     - -62.9
-     - 11.0
-     - 3.34
-     - 7.556
+     - 62.7
+     - -114.9
+     - -65.2
+     - 11.2
+     - 3.32
+     - 7.050
    * - fast_hot
      - 1
-     - 58.1
-     - -90.5
-     - -59.0
-     - 10.7
-     - 3.98
-     - 9.552
+     - 57.9
+     - -108.7
+     - -59.3
+     - 11.2
+     - 3.94
+     - 8.991
 
 .. end of model corners
 
@@ -576,139 +642,139 @@ leaves the offset, which the system must remove.
      - f(0), P and N half (MHz)
    * - typical sample 1
      - 0
-     - 61.6
-     - -72.3
-     - -60.7
-     - 39.34
-     - 27.66
-     - -0.8
-     - 11.2 and 11.7
+     - 61.2
+     - -83.3
+     - -58.6
+     - 36.66
+     - 25.94
+     - +0.1
+     - 10.7 and 10.6
    * - typical sample 2
      - 0
-     - 61.9
-     - -70.8
-     - -63.1
-     - 39.40
-     - 27.66
-     - +0.7
-     - 11.7 and 11.4
+     - 61.8
+     - -76.2
+     - -60.6
+     - 36.77
+     - 25.85
+     - +0.6
+     - 10.8 and 10.6
    * - typical sample 3
      - 0
-     - 61.7
-     - -89.3
-     - -61.5
-     - 39.25
-     - 27.75
-     - +1.4
-     - 11.5 and 10.7
+     - 61.3
+     - -75.1
+     - -61.8
+     - 36.53
+     - 25.90
+     - -0.5
+     - 10.4 and 10.6
    * - typical sample 4
      - 0
-     - 60.9
-     - -81.9
-     - -59.7
-     - 39.04
-     - 27.76
-     - -0.4
-     - 11.1 and 11.3
+     - 60.2
+     - -78.9
+     - -60.6
+     - 36.25
+     - 26.01
+     - +0.2
+     - 10.2 and 10.1
    * - typical sample 5
      - 0
-     - 61.2
-     - -65.0
-     - -62.8
-     - 38.64
-     - 27.71
-     - +0.4
-     - 10.9 and 10.6
+     - 64.6
+     - -78.4
+     - -71.7
+     - 36.43
+     - 25.91
+     - +0.3
+     - 10.5 and 10.3
    * - slow_cold sample 1
      - 0
-     - 60.0
-     - -87.1
-     - -59.8
-     - 32.53
-     - 23.47
-     - -0.9
-     - 8.6 and 9.1
+     - 62.2
+     - -81.9
+     - -63.4
+     - 30.35
+     - 21.88
+     - +0.1
+     - 8.4 and 8.4
    * - slow_cold sample 2
      - 0
-     - 60.1
-     - -70.3
-     - -60.4
-     - 32.67
-     - 23.43
-     - +0.9
-     - 9.2 and 8.8
+     - 63.0
+     - -75.7
+     - -61.0
+     - 30.57
+     - 21.77
+     - +0.7
+     - 8.7 and 8.4
    * - slow_cold sample 3
      - 0
-     - 61.7
-     - -81.9
-     - -60.3
-     - 32.47
-     - 23.55
-     - +1.9
-     - 8.9 and 8.0
+     - 60.4
+     - -79.7
+     - -60.0
+     - 30.30
+     - 21.89
+     - -0.6
+     - 8.1 and 8.4
    * - slow_cold sample 4
      - 0
-     - 60.3
-     - -78.9
-     - -59.5
-     - 32.25
-     - 23.57
-     - -0.4
-     - 8.5 and 8.7
+     - 60.8
+     - -77.8
+     - -59.6
+     - 29.98
+     - 21.99
+     - +0.3
+     - 8.0 and 7.8
    * - slow_cold sample 5
      - 0
-     - 60.5
-     - -80.1
-     - -59.9
-     - 31.80
-     - 23.56
-     - +0.5
-     - 8.2 and 7.9
+     - 61.1
+     - -93.1
+     - -60.3
+     - 30.16
+     - 21.90
+     - +0.4
+     - 8.2 and 8.1
    * - fast_hot sample 1
      - 1
-     - 58.4
-     - -72.8
-     - -57.3
-     - 42.01
-     - 29.66
-     - -0.7
-     - 11.9 and 12.3
+     - 55.3
+     - -92.6
+     - -53.2
+     - 39.12
+     - 27.95
+     - +0.2
+     - 11.2 and 11.1
    * - fast_hot sample 2
      - 1
-     - 57.6
-     - -68.1
-     - -55.8
-     - 42.01
-     - 29.66
-     - +0.6
-     - 12.3 and 12.0
+     - 57.4
+     - -64.6
+     - -55.1
+     - 39.15
+     - 27.81
+     - +0.5
+     - 11.2 and 11.0
    * - fast_hot sample 3
      - 1
-     - 57.9
-     - -66.8
-     - -57.7
-     - 41.93
-     - 29.74
-     - +1.2
-     - 12.2 and 11.5
+     - 58.1
+     - -74.3
+     - -55.2
+     - 38.97
+     - 27.90
+     - -0.4
+     - 10.8 and 11.1
    * - fast_hot sample 4
      - 1
-     - 57.9
-     - -81.3
-     - -56.0
-     - 41.75
-     - 29.76
-     - -0.4
-     - 11.7 and 11.9
+     - 56.4
+     - -86.2
+     - -54.9
+     - 38.67
+     - 27.97
+     - +0.2
+     - 10.7 and 10.6
    * - fast_hot sample 5
      - 1
-     - 57.6
-     - -75.1
-     - -55.3
-     - 41.41
-     - 29.71
-     - +0.4
-     - 11.7 and 11.4
+     - 56.7
+     - -72.3
+     - -54.2
+     - 38.86
+     - 27.87
+     - +0.3
+     - 10.9 and 10.8
 
 .. end of model samples
 
@@ -727,24 +793,72 @@ register.
 9. Drawn core
 =============
 
-One half's dunlin_tune and dunlin_ring are drawn by the klayout.db scripts
-in layout/. The resistor units lie in one common-centroid row with a dummy
-at each end and the switches on the grounded side. The ring's stages sit in
-two mirrored rows, so o and ob runs have equal lengths, with the crossing at
-the loop end. Both cells are clean in DRC and match their schematics in LVS,
-and every figure of a bench that simulates them comes from their extracted
-netlists.
+Every leaf block of one half is drawn by a klayout.db script in layout/,
+with the boxes, contacts, vias and ports of one shared module. The drawn
+cells are listed below with their size from the LEF abstract that
+``make layout`` writes, and the wiring capacitance of their extracted
+netlists. Every cell is clean in DRC in KLayout and Magic, matches its
+schematic in LVS and has a LEF that signoff accepts, in the run named in
+section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 18 40
+
+   * - Cell
+     - Size
+     - Wiring
+     - Drawn as
+   * - dunlin_tune
+     - 77.15 um x 226.46 um
+     - 162.4 fF
+     - resistor units in one common-centroid row with a dummy at each end,
+       switches on the grounded side, vt filter returned to vss on met1
+   * - dunlin_ring
+     - 21.58 um x 9.02 um
+     - 52.2 fF
+     - eight stages drawn alike, equal o and ob runs, the loop-end crossing
+       in a gap of its own; node capacitances within 1.55% of their mean
+   * - dunlin_bias_ref
+     - 99.28 um x 195.62 um
+     - 206.0 fF
+     - mirror pair in common centroid with shorted dummies, Rs a network
+       unit with a dummy each side, Rp as eight series segments, capacitor
+       returned to vss on metal
+   * - dunlin_bias
+     - 114.08 um x 194.42 um
+     - 223.9 fF
+     - follower mirror with diode and output fingers interleaved in common
+       centroid, output devices with shorted dummies, Rf two network units
+       with a dummy at each end
+   * - dunlin_start
+     - 12.03 um x 9.72 um
+     - 11.5 fF
+     - eight long nfets in series
+   * - dunlin_latch
+     - 25.06 um x 10.14 um
+     - 47.8 fF
+     - input and regenerating pairs mirrored about one axis with dummies,
+       inputs labelled at their own gates
 
 .. image:: img/dunlin_tune.png
 
 .. image:: img/dunlin_ring.png
 
+.. image:: img/dunlin_bias_ref.png
+
+.. image:: img/dunlin_bias.png
+
+.. image:: img/dunlin_start.png
+
+.. image:: img/dunlin_latch.png
+
 10. Limitations
 ===============
 
 Every row of the specification, the stretch rows included, is met in the
-run named in section 4. The following are not met, not covered or only
-estimated.
+run named in section 4 except power, which the drawn latches take over its
+limit. The following are not met, not covered or only estimated.
 
 .. list-table::
    :header-rows: 1
@@ -752,15 +866,27 @@ estimated.
 
    * - Item
      - What holds
+   * - Power
+     - 659.9 uW at typical and mid-scale against 600 uW, with every drawn
+       cell extracted (518.4 uW with the latches as schematics). The FDC
+       cells take 319.9 uW and the clock tree 115.1 uW. The drawn latch
+       carries 47.8 fF of wiring against the 1.4 fF its schematic
+       estimated, and is not yet drawn for power (signoff/pending).
+   * - Planted faults
+     - The ring wire slip stops the ring in the trim search and gives no
+       figure, and the lost supply-slope resistor of the drawn reference
+       takes the model's SNDR at fast_hot only to 52.7 dB, so neither model
+       fault is caught (signoff/pending). The bias mirror fault and every
+       layout fault are caught.
    * - Mismatch
      - Judged over five fixed-seed samples at each corner (section 7),
-       with SNDR from 57.6 dB to 61.9 dB and HD2 at -65.0 dBc at most at
+       with SNDR from 55.3 dB to 64.6 dB and HD2 at -75.1 dBc at most at
        typical. Five samples bound no yield figure. The ring's standing
        current at 0 V is the small difference of the bias current and the
        network's, so the bias cell's matching still sets HD2 and the offset.
    * - Untrimmed offset
-     - Up to 1.9% of full scale between the halves under mismatch, in the
-       fifteen samples of section 7 (about 12% before the bias was
+     - Up to 0.73% of full scale between the halves under mismatch, in
+       the fifteen samples of section 7 (about 12% before the bias was
        matched). The trim does not remove it.
    * - Noise
      - ngspice devices are silent in a transient, so no transistor run
@@ -776,10 +902,11 @@ estimated.
        fast_hot the count folds back into range, and no flag marks it
        (section 3).
    * - Drawn parts
-     - Only one half's tuning network and ring are drawn. The FDC cells,
-       the bias reference, each half's bias cell, the start leak and the
-       clock tree are schematics with estimated wire loads, and the top
-       cell is not drawn.
+     - Every leaf block of one half is drawn, and the bias reference that
+       both halves share. The clock tree (kit cells), the FDC cell's kit
+       flip-flops and XOR, and the runs between blocks are schematics with
+       estimated wire loads. Neither the half nor the top cell is drawn, so
+       the two halves' resistor units do not share one interleaved row.
    * - Routed decimator
      - Timed and checked by the flow's own routing and antenna reports.
        Its GDS was not run through the kit's DRC or LVS, because the flow's

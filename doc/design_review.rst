@@ -469,9 +469,14 @@ each finding in the same form as section 1.
        stages 4 to 7 are drawn mirrored, the loop-end crossing loads o0 most,
        and the halves' resistor units are not interleaved.
      - Minor
-     - Open. The drawn cells are unchanged so far, and these are to be
-       mended when the bias cell, start leak and latch are drawn.
-     - none yet
+     - The vt filter returns to vss on a met1 strap down the tie. Every
+       ring stage is drawn alike, the crossing sits in a gap of its own
+       between stage 7 and stage 0, and each node's run is padded to the
+       heaviest: the extracted o0 to ob7 lie within +1.3% and -1.6% of their
+       mean, against +14.8% and -6.5% before. The interleaved row of both
+       halves stays open, because only one half is drawn.
+     - ring_node_spread in signoff/dunlin_ring.toml (2% at most), and the
+       tuning network's DRC, LVS and hd3 in signoff/dunlin_tune.toml
    * - DR-33
      - Range L doubles the input's weight, so the ring reaches 50 MHz, where
        the count folds back into range, well below 1.98 V in.

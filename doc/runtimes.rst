@@ -10,21 +10,24 @@ Run times
 =====================
 
 The figures below come from the last whole run of CI (``bash .ci/run`` in a
-fresh clone with an empty HOME and CI=true, commit 8ef5c26, eight cores of
-the development machine, timed by GNU time). It exited 0 after 2438 s, 40.6
-minutes of wall time, and took 15,917 CPU seconds, 265 CPU minutes (user
-15,815 s, system 102 s). The plan's limits for the whole run are 30 minutes
+fresh clone with an empty HOME and CI=true, commit 89a4678, eight cores of
+the development machine, timed by GNU time). It exited 0 after 3254 s, 54.2
+minutes of wall time, and took 20,645 CPU seconds, 344 CPU minutes (user
+20,525 s, system 120 s). The plan's limits for the whole run are 30 minutes
 of wall time and 150 CPU minutes, so that a machine of this kind with two
 cores, up to three times slower, still finishes within CI's 120 minutes.
 Both are missed, and the run time stands in signoff/pending (section 2).
+The run before it, of commit 1d0779e, took 3340 s and 357 CPU minutes and
+failed only on the leak bench's 2 minute time limit, since raised.
 
 Every ngspice run uses one thread. The command benches print their own CPU
 time. ranges, latch and flow print none, so their figures are the wall time
-of each run from its files, with up to eight runs sharing the machine. The
-following table gives each bench's CPU time at each corner, the range of its
-mismatch samples, its total in the run, the plan's budget for one corner or
-sample, and the time limit in its configuration, which is at least three
-times the longest wall time that the bench took in this run.
+of each run from its files. Every configuration runs at once, so a bench's
+wall time is up to twice its CPU time. The following table gives each
+bench's CPU time at each corner, the range of its mismatch samples, its
+total in the run, the plan's budget for one corner or sample, and the time
+limit in its configuration, raised after this run to at least three times
+the longest wall time that the bench took in it.
 
 .. list-table::
    :header-rows: 1
@@ -40,66 +43,66 @@ times the longest wall time that the bench took in this run.
      - Limit
      - Note
    * - conv, search and fit included
-     - 1106 s
-     - 1173 s
-     - 867 s
+     - 1054 s
+     - 1188 s
+     - 1063 s
      -
-     - 3146 s
+     - 3305 s
      - 15 min
-     - 64 min
-     - longest wall time 1276 s
+     - 70 min
+     - longest wall time 1392 s
    * - model, search included
-     - 181 s
-     - 293 s
-     - 197 s
-     - 15, 358 s to 596 s (typical 450 to 548, slow_cold 516 to 596,
-       fast_hot 358 to 466)
-     - 7923 s
+     - 234 s
+     - 252 s
+     - 234 s
+     - 15, 529 s to 901 s (typical 529 to 576, slow_cold 564 to 901,
+       fast_hot 533 to 558)
+     - 9599 s
      - 6 min
-     - 30 min
+     - 46 min
      - a sample simulates both halves
    * - ranges, wall
-     - 99 s
-     - 91 s
-     - 94 s
-     - 10 at typical, 92 s to 143 s
-     - 1368 s
+     - 166 s
+     - 146 s
+     - 156 s
+     - 10 at typical, 137 s to 161 s
+     - 1978 s
      - 2.5 min
-     - 8 min
+     - 9 min
      -
    * - startup, search included
-     - 220 s
-     - 205 s
-     - 186 s
+     - 385 s
+     - 374 s
+     - 314 s
      -
-     - 611 s
+     - 1073 s
      - 4 min
-     - 19 min
-     - longest wall time 324 s
+     - 29 min
+     - longest wall time 574 s
    * - vtof, search included
-     - 182 s
-     - 180 s
-     - 190 s
+     - 306 s
+     - 306 s
+     - 306 s
      -
-     - 552 s
+     - 918 s
      - 4 min
-     - 18 min
-     - longest wall time 294 s
+     - 25 min
+     - longest wall time 495 s
    * - bias
-     - 43 s
-     - 59 s
-     - 47 s
-     - 5 at typical, 43 s to 56 s
-     - 379 s
+     - 69 s
+     - 73 s
+     - 70 s
+     - 5 at typical, 68 s to 71 s
+     - 560 s
      -
      - 13 min
      -
    * - latch, wall
+     - 32 s
      - 26 s
-     - 26 s
-     - 26 s
+     - 32 s
      -
-     - 78 s
+     - 90 s
      -
      -
      -
@@ -113,49 +116,64 @@ times the longest wall time that the bench took in this run.
      - 2 min
      - no corners
    * - flow, wall
-     - 162 s
+     - 137 s
      -
      -
      -
-     - 162 s
+     - 137 s
      -
      - 12 min
      - no corners, two threads
    * - vtof of dunlin_tune.toml
-     - 191 s
-     - 172 s
-     - 199 s
+     - 250 s
+     - 255 s
+     - 250 s
      -
-     - 562 s
+     - 755 s
      - 4 min
-     - 18 min
-     - longest wall time 290 s
+     - 23 min
+     - longest wall time 446 s
    * - vtof of dunlin_ring.toml
      -
-     - 173 s
+     - 245 s
      -
      -
-     - 173 s
+     - 245 s
      - 4 min
-     - 18 min
+     - 22 min
+     - its row binds at slow_cold alone
+   * - bias of dunlin_bias.toml
+     - 81 s
+     - 86 s
+     - 81 s
+     -
+     - 248 s
+     -
+     - 10 min
+     - longest wall time 187 s
+   * - leak of dunlin_start.toml
+     - 67 s
+     - 71 s
+     - 68 s
+     -
+     - 206 s
+     -
+     - 9 min
+     - longest wall time 167 s
+   * - latch of dunlin_latch.toml, wall
+     -
+     - 69 s
+     -
+     -
+     - 69 s
+     -
+     - 4 min
      - its row binds at slow_cold alone
 
-The time limits of conv, model and ranges were raised to three times this
-run's longest wall times after it (from 62, 29 and 7 minutes); the run
-itself had the lower limits and no bench reached them.
-
-The spec group of signoff/dunlin.toml took 2028 s of wall time and its
-planted faults 391 s. Of the faults, fault_circuit_reference ran the model
-bench at the three corners (214 s, 206 s and 173 s of CPU),
-fault_circuit the bias bench at the three corners (49 s to 66 s each),
-fault_circuit_model stopped in its trim search within 32 s, and fault_logic
-took 1 s. The drawn cells' configurations took 263 s (dunlin_ring) and
-291 s (dunlin_tune) for their spec groups. Every run that prints its trim
-code, mismatch samples included, chose 0 at typical and slow_cold and 1 at
-fast_hot.
-
-The sum of the table is 14,955 s. The faults add about 800 s and the
-tests, layouts, extraction, DRC and LVS about 160 s.
+The spec group of signoff/dunlin.toml took 2668 s of wall time and its
+planted faults 559 s. The drawn cells' extracted netlists made every
+transistor bench slower than in the run of commit 8ef5c26: conv by 5%, the
+model's samples by 10% to 50%, vtof and startup by 70%.
 
 Why the limits are missed
 -------------------------
@@ -163,13 +181,13 @@ Why the limits are missed
 The specification asks for conv at three corners, and the mismatch budget
 of the architecture (section 4) for the model's SNDR over five mismatch
 samples at each of three corners. Those runs alone took
-11,069 CPU seconds, 184 CPU minutes, in this run: conv 3146 s and the model
-7923 s, of which its fifteen samples 7252 s. The plan's own budgets for
+12,904 CPU seconds, 215 CPU minutes, in this run: conv 3305 s and the model
+9599 s, of which its fifteen samples 8879 s. The plan's own budgets for
 them, 15 minutes a conv corner and 6 minutes a model corner or sample, add
 up to 153 CPU minutes, so the 150 CPU minutes cannot hold with the runs
 that the specification asks for unless those benches fall below their
 budgets. On eight cores a run cannot end before its CPU time over
-eight. The whole run's 15,917 CPU seconds over eight cores is 33 minutes,
+eight. The whole run's 20,645 CPU seconds over eight cores is 43 minutes,
 so the 30 minutes of wall time are missed too.
 
 A model sample takes two to three times a nominal corner, because it

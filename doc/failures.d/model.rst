@@ -97,6 +97,8 @@ Whole CI run over the plan's time and CPU
    tolerances, the model's clock, the reduced deck's settling and level
    count), saved under the gap or moved figures. The run time stands in
    signoff/pending. Shown by that CI run, timed by GNU time (Run times).
+   With every drawn cell extracted, the run of commit 89a4678 took 54.2
+   minutes and 344 CPU minutes, of which conv and the model 215.
 
 Model marks read as unknown after the pins were restored
    The logic bench's new pin cases reported the model's marks still unknown

@@ -15,128 +15,136 @@ Counts per clock are c = 16 f_ring / f_clk in each half (0 to 8), and d[n] = c_p
 ## 1. Results
 
 <!-- results: written by scripts/results.py -->
-The figures below come from the last whole run of CI (bash .ci/run in a fresh clone with an empty HOME, commit 8ef5c26). A row that is absent was not measured in that run and stands in signoff/pending.
+The figures below come from bash .ci/run in a fresh clone with an empty HOME, commit 89a4678. A row that is absent was not measured in that run and stands in signoff/pending.
 
 | Row | Corner | Figure | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|
-| conversion_typical | typical | 1.725 | count | at least 0.5 | schematic, ring and tune extracted | met |
-| conversion | typical | 1.725 | count | at least 0.5 | schematic, ring and tune extracted | met |
-| conversion | slow_cold | 1.475 | count | at least 0.5 | schematic, ring and tune extracted | met |
-| conversion | fast_hot | 1.925 | count | at least 0.5 | schematic, ring and tune extracted | met |
-| model_agreement | typical | 0.5615 | %FS | at most 1.5 | schematic, ring and tune extracted | met |
-| model_agreement | slow_cold | 0.6617 | %FS | at most 1.5 | schematic, ring and tune extracted | met |
-| model_agreement | fast_hot | 0.2618 | %FS | at most 1.5 | schematic, ring and tune extracted | met |
-| power | typical | 518.4 | uW | at most 600 | schematic, ring and tune extracted | met |
-| hd3 | typical | -61.79 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| hd3 | slow_cold | -61.26 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| hd3 | fast_hot | -59.21 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| ring_fmax | typical | 39.08 | MHz | at most 45 | schematic, ring and tune extracted | met |
-| ring_fmax | slow_cold | 32.24 | MHz | at most 45 | schematic, ring and tune extracted | met |
-| ring_fmax | fast_hot | 41.79 | MHz | at most 45 | schematic, ring and tune extracted | met |
-| ring_span | slow_cold | 23.62 | MHz | at least 20 | schematic, ring and tune extracted | met |
-| startup | typical | 376.9 | ns | at most 1000 | schematic, ring and tune extracted | met |
-| startup | slow_cold | 652.1 | ns | at most 1000 | schematic, ring and tune extracted | met |
-| startup | fast_hot | 307.6 | ns | at most 1000 | schematic, ring and tune extracted | met |
-| range_ratio | typical | 1.99 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio | slow_cold | 1.988 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio | fast_hot | 1.985 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 1 | 1.987 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 2 | 1.992 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 3 | 1.993 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 4 | 1.987 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 5 | 1.992 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 6 | 1.984 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 7 | 1.993 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 8 | 1.995 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 9 | 1.989 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| range_ratio_mismatch | typical sample 10 | 1.99 |  | 1.94 to 2.06 | schematic, ring and tune extracted | met |
-| latch_resolve | slow_cold | 1.734 | ns | at most 3 | schematic | met |
-| sndr | typical | 62.57 | dB | at least 50 | model | met |
-| sndr | slow_cold | 61.25 | dB | at least 50 | model | met |
-| sndr | fast_hot | 58.12 | dB | at least 50 | model | met |
-| sndr_typical | typical | 62.57 | dB | at least 58 | model | met (stretch) |
-| hd2_mismatch | typical sample 1 | -72.29 | dBc | at most -55 | model | met (stretch) |
-| hd2_mismatch | typical sample 2 | -70.75 | dBc | at most -55 | model | met (stretch) |
-| hd2_mismatch | typical sample 3 | -89.35 | dBc | at most -55 | model | met (stretch) |
-| hd2_mismatch | typical sample 4 | -81.94 | dBc | at most -55 | model | met (stretch) |
-| hd2_mismatch | typical sample 5 | -64.98 | dBc | at most -55 | model | met (stretch) |
+| conversion_typical | typical | 1.625 | count | at least 0.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| conversion | typical | 1.625 | count | at least 0.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| conversion | slow_cold | 1.4 | count | at least 0.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| conversion | fast_hot | 1.775 | count | at least 0.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| model_agreement | typical | 0.599 | %FS | at most 1.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| model_agreement | slow_cold | 0 | %FS | at most 1.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| model_agreement | fast_hot | 0.2778 | %FS | at most 1.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| power | typical | 659.9 | uW | at most 600 | schematic, bias and bias_ref and latch and ring and start and tune extracted | unmet |
+| hd3 | typical | -66.67 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3 | slow_cold | -59.5 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3 | fast_hot | -62.28 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| ring_fmax | typical | 36.47 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| ring_fmax | slow_cold | 30.17 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| ring_fmax | fast_hot | 38.98 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| ring_span | slow_cold | 22.04 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| startup | typical | 407.4 | ns | at most 1000 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| startup | slow_cold | 703.9 | ns | at most 1000 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| startup | fast_hot | 335.8 | ns | at most 1000 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio | typical | 1.991 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio | slow_cold | 1.989 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio | fast_hot | 1.994 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 1 | 1.991 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 2 | 1.99 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 3 | 1.992 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 4 | 1.987 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 5 | 1.992 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 6 | 1.991 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 7 | 1.99 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 8 | 1.984 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 9 | 1.989 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 10 | 1.992 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| latch_resolve | slow_cold | 2.539 | ns | at most 3 | schematic, latch extracted | met |
+| sndr | typical | 60.95 | dB | at least 50 | model | met |
+| sndr | slow_cold | 62.66 | dB | at least 50 | model | met |
+| sndr | fast_hot | 57.88 | dB | at least 50 | model | met |
+| sndr_typical | typical | 60.95 | dB | at least 58 | model | met (stretch) |
+| hd2_mismatch | typical sample 1 | -83.29 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 2 | -76.19 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 3 | -75.12 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 4 | -78.91 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 5 | -78.45 | dBc | at most -55 | model | met (stretch) |
 | logic_bench | typical | 0 |  | at most 0 | RTL in Icarus | met |
 | logic_reset | typical | 0 |  | at most 0 | RTL in Icarus | met |
 | flow_setup | typical | 0.882 | ns | at least 0 | routed netlist | met |
 | flow_hold | typical | 0.1425 | ns | at least 0 | routed netlist | met |
 | flow_violations | typical | 0 |  | at most 0 | routed netlist | met |
-| latch_kickback | typical | 0.0233 | fC | at most 0.4 | schematic | met |
-| latch_kickback | slow_cold | 0.004396 | fC | at most 0.4 | schematic | met |
-| latch_kickback | fast_hot | 0.1067 | fC | at most 0.4 | schematic | met |
-| start_leak | typical | 1.568 | % | at most 5 | schematic, ring and tune extracted | met |
-| start_leak | slow_cold | 2.586 | % | at most 5 | schematic, ring and tune extracted | met |
-| start_leak | fast_hot | 0.9004 | % | at most 5 | schematic, ring and tune extracted | met |
-| sndr_mismatch | typical sample 1 | 61.61 | dB | at least 50 | model | met |
-| sndr_mismatch | typical sample 2 | 61.94 | dB | at least 50 | model | met |
-| sndr_mismatch | typical sample 3 | 61.74 | dB | at least 50 | model | met |
-| sndr_mismatch | typical sample 4 | 60.89 | dB | at least 50 | model | met |
-| sndr_mismatch | typical sample 5 | 61.17 | dB | at least 50 | model | met |
-| sndr_mismatch | slow_cold sample 1 | 60.03 | dB | at least 50 | model | met |
-| sndr_mismatch | slow_cold sample 2 | 60.14 | dB | at least 50 | model | met |
-| sndr_mismatch | slow_cold sample 3 | 61.72 | dB | at least 50 | model | met |
-| sndr_mismatch | slow_cold sample 4 | 60.26 | dB | at least 50 | model | met |
-| sndr_mismatch | slow_cold sample 5 | 60.54 | dB | at least 50 | model | met |
-| sndr_mismatch | fast_hot sample 1 | 58.38 | dB | at least 50 | model | met |
-| sndr_mismatch | fast_hot sample 2 | 57.57 | dB | at least 50 | model | met |
-| sndr_mismatch | fast_hot sample 3 | 57.93 | dB | at least 50 | model | met |
-| sndr_mismatch | fast_hot sample 4 | 57.86 | dB | at least 50 | model | met |
-| sndr_mismatch | fast_hot sample 5 | 57.62 | dB | at least 50 | model | met |
-| fmax_mismatch | fast_hot sample 1 | 42.01 | MHz | at most 45 | schematic, ring and tune extracted | met |
-| fmax_mismatch | fast_hot sample 2 | 42.01 | MHz | at most 45 | schematic, ring and tune extracted | met |
-| fmax_mismatch | fast_hot sample 3 | 41.93 | MHz | at most 45 | schematic, ring and tune extracted | met |
-| fmax_mismatch | fast_hot sample 4 | 41.75 | MHz | at most 45 | schematic, ring and tune extracted | met |
-| fmax_mismatch | fast_hot sample 5 | 41.41 | MHz | at most 45 | schematic, ring and tune extracted | met |
-| span_mismatch | slow_cold sample 1 | 23.47 | MHz | at least 20 | schematic, ring and tune extracted | met |
-| span_mismatch | slow_cold sample 2 | 23.43 | MHz | at least 20 | schematic, ring and tune extracted | met |
-| span_mismatch | slow_cold sample 3 | 23.55 | MHz | at least 20 | schematic, ring and tune extracted | met |
-| span_mismatch | slow_cold sample 4 | 23.57 | MHz | at least 20 | schematic, ring and tune extracted | met |
-| span_mismatch | slow_cold sample 5 | 23.56 | MHz | at least 20 | schematic, ring and tune extracted | met |
-| hd3_mismatch | slow_cold sample 1 | -59.75 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| hd3_mismatch | slow_cold sample 2 | -60.42 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| hd3_mismatch | slow_cold sample 3 | -60.3 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| hd3_mismatch | slow_cold sample 4 | -59.54 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| hd3_mismatch | slow_cold sample 5 | -59.94 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| hd3_mismatch | fast_hot sample 1 | -57.31 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| hd3_mismatch | fast_hot sample 2 | -55.8 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| hd3_mismatch | fast_hot sample 3 | -57.65 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| hd3_mismatch | fast_hot sample 4 | -56.03 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| hd3_mismatch | fast_hot sample 5 | -55.34 | dBc | at most -52 | schematic, ring and tune extracted | met |
-| bias_conductance | typical | 0.1577 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_conductance | slow_cold | 0.1816 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_conductance | fast_hot | 0.1456 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_conductance_mismatch | typical sample 1 | 0.1611 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_conductance_mismatch | typical sample 2 | 0.1548 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_conductance_mismatch | typical sample 3 | 0.1609 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_conductance_mismatch | typical sample 4 | 0.1588 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_conductance_mismatch | typical sample 5 | 0.1583 |  | at least 0.1 | schematic, ring and tune extracted | met |
-| bias_hysteresis | typical | 0.0109 | % | at most 0.1 | schematic, ring and tune extracted | met |
-| bias_hysteresis | slow_cold | 0.01222 | % | at most 0.1 | schematic, ring and tune extracted | met |
-| bias_hysteresis | fast_hot | 0.02116 | % | at most 0.1 | schematic, ring and tune extracted | met |
-| bias_hysteresis_vt | typical | 13.04 | uV | at most 500 | schematic, ring and tune extracted | met |
-| bias_hysteresis_vt | slow_cold | 7.423 | uV | at most 500 | schematic, ring and tune extracted | met |
-| bias_hysteresis_vt | fast_hot | 40.11 | uV | at most 500 | schematic, ring and tune extracted | met |
-| bias_reference_margin | typical | 77.26 | deg | at least 60 | schematic, ring and tune extracted | met |
-| bias_reference_margin | slow_cold | 77.79 | deg | at least 60 | schematic, ring and tune extracted | met |
-| bias_reference_margin | fast_hot | 77.8 | deg | at least 60 | schematic, ring and tune extracted | met |
-| bias_follower_gain | typical | 0.8268 |  | at most 0.9 | schematic, ring and tune extracted | met |
-| bias_follower_gain | slow_cold | 0.812 |  | at most 0.9 | schematic, ring and tune extracted | met |
-| bias_follower_gain | fast_hot | 0.8331 |  | at most 0.9 | schematic, ring and tune extracted | met |
-| dunlin_ring: ring_span | slow_cold | 23.63 | MHz | at least 20 | extracted | met |
-| dunlin_tune: hd3 | typical | -62.64 | dBc | at most -52 | extracted | met |
-| dunlin_tune: hd3 | slow_cold | -58.77 | dBc | at most -52 | extracted | met |
-| dunlin_tune: hd3 | fast_hot | -58.61 | dBc | at most -52 | extracted | met |
+| latch_kickback | typical | 0.09054 | fC | at most 0.4 | schematic, latch extracted | met |
+| latch_kickback | slow_cold | 0.05181 | fC | at most 0.4 | schematic, latch extracted | met |
+| latch_kickback | fast_hot | 0.2048 | fC | at most 0.4 | schematic, latch extracted | met |
+| start_leak | typical | 1.567 | % | at most 5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| start_leak | slow_cold | 2.563 | % | at most 5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| start_leak | fast_hot | 0.91 | % | at most 5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| sndr_mismatch | typical sample 1 | 61.17 | dB | at least 50 | model | met |
+| sndr_mismatch | typical sample 2 | 61.79 | dB | at least 50 | model | met |
+| sndr_mismatch | typical sample 3 | 61.26 | dB | at least 50 | model | met |
+| sndr_mismatch | typical sample 4 | 60.21 | dB | at least 50 | model | met |
+| sndr_mismatch | typical sample 5 | 64.62 | dB | at least 50 | model | met |
+| sndr_mismatch | slow_cold sample 1 | 62.17 | dB | at least 50 | model | met |
+| sndr_mismatch | slow_cold sample 2 | 62.97 | dB | at least 50 | model | met |
+| sndr_mismatch | slow_cold sample 3 | 60.43 | dB | at least 50 | model | met |
+| sndr_mismatch | slow_cold sample 4 | 60.82 | dB | at least 50 | model | met |
+| sndr_mismatch | slow_cold sample 5 | 61.12 | dB | at least 50 | model | met |
+| sndr_mismatch | fast_hot sample 1 | 55.27 | dB | at least 50 | model | met |
+| sndr_mismatch | fast_hot sample 2 | 57.41 | dB | at least 50 | model | met |
+| sndr_mismatch | fast_hot sample 3 | 58.07 | dB | at least 50 | model | met |
+| sndr_mismatch | fast_hot sample 4 | 56.4 | dB | at least 50 | model | met |
+| sndr_mismatch | fast_hot sample 5 | 56.69 | dB | at least 50 | model | met |
+| fmax_mismatch | fast_hot sample 1 | 39.12 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| fmax_mismatch | fast_hot sample 2 | 39.15 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| fmax_mismatch | fast_hot sample 3 | 38.97 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| fmax_mismatch | fast_hot sample 4 | 38.67 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| fmax_mismatch | fast_hot sample 5 | 38.86 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| span_mismatch | slow_cold sample 1 | 21.88 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| span_mismatch | slow_cold sample 2 | 21.77 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| span_mismatch | slow_cold sample 3 | 21.89 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| span_mismatch | slow_cold sample 4 | 21.99 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| span_mismatch | slow_cold sample 5 | 21.9 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | slow_cold sample 1 | -63.39 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | slow_cold sample 2 | -60.95 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | slow_cold sample 3 | -60.03 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | slow_cold sample 4 | -59.63 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | slow_cold sample 5 | -60.3 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | fast_hot sample 1 | -53.21 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | fast_hot sample 2 | -55.08 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | fast_hot sample 3 | -55.24 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | fast_hot sample 4 | -54.92 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | fast_hot sample 5 | -54.24 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| bias_conductance | typical | 0.1559 |  | at least 0.1 | extracted | met |
+| bias_conductance | slow_cold | 0.1778 |  | at least 0.1 | extracted | met |
+| bias_conductance | fast_hot | 0.145 |  | at least 0.1 | extracted | met |
+| bias_conductance_mismatch | typical sample 1 | 0.1547 |  | at least 0.1 | extracted | met |
+| bias_conductance_mismatch | typical sample 2 | 0.1597 |  | at least 0.1 | extracted | met |
+| bias_conductance_mismatch | typical sample 3 | 0.1601 |  | at least 0.1 | extracted | met |
+| bias_conductance_mismatch | typical sample 4 | 0.1611 |  | at least 0.1 | extracted | met |
+| bias_conductance_mismatch | typical sample 5 | 0.1596 |  | at least 0.1 | extracted | met |
+| bias_hysteresis | typical | 0.02095 | % | at most 0.1 | extracted | met |
+| bias_hysteresis | slow_cold | 0.02794 | % | at most 0.1 | extracted | met |
+| bias_hysteresis | fast_hot | 0.02369 | % | at most 0.1 | extracted | met |
+| bias_hysteresis_vt | typical | 33.73 | uV | at most 500 | extracted | met |
+| bias_hysteresis_vt | slow_cold | 8.109 | uV | at most 500 | extracted | met |
+| bias_hysteresis_vt | fast_hot | 45.58 | uV | at most 500 | extracted | met |
+| bias_reference_margin | typical | 77.32 | deg | at least 60 | extracted | met |
+| bias_reference_margin | slow_cold | 77.74 | deg | at least 60 | extracted | met |
+| bias_reference_margin | fast_hot | 78.05 | deg | at least 60 | extracted | met |
+| bias_follower_gain | typical | 0.8289 |  | at most 0.9 | extracted | met |
+| bias_follower_gain | slow_cold | 0.816 |  | at most 0.9 | extracted | met |
+| bias_follower_gain | fast_hot | 0.8343 |  | at most 0.9 | extracted | met |
+| dunlin_tune: hd3 | typical | -64.07 | dBc | at most -52 | extracted | met |
+| dunlin_tune: hd3 | slow_cold | -58.22 | dBc | at most -52 | extracted | met |
+| dunlin_tune: hd3 | fast_hot | -57.29 | dBc | at most -52 | extracted | met |
+| dunlin_ring: ring_span | slow_cold | 22.51 | MHz | at least 20 | extracted | met |
+| dunlin_ring: ring_node_spread | typical | 1.547 | % | at most 2 | extracted | met |
+| dunlin_bias: bias_reference_margin | typical | 77.32 | deg | at least 60 | extracted | met |
+| dunlin_bias: bias_reference_margin | slow_cold | 77.74 | deg | at least 60 | extracted | met |
+| dunlin_bias: bias_reference_margin | fast_hot | 78.05 | deg | at least 60 | extracted | met |
+| dunlin_latch: latch_resolve | slow_cold | 2.539 | ns | at most 3 | extracted | met |
+| dunlin_start: start_leak | typical | 1.568 | % | at most 5 | extracted | met |
+| dunlin_start: start_leak | slow_cold | 2.566 | % | at most 5 | extracted | met |
+| dunlin_start: start_leak | fast_hot | 0.9154 | % | at most 5 | extracted | met |
 <!-- end of results -->
 
-Over mismatch, the samples nearest their limits in that run were: sndr_mismatch 57.57 dB at fast_hot sample 2 (at least 50 dB), fmax_mismatch 42.01 MHz at fast_hot sample 1 (at most 45 MHz), span_mismatch 23.44 MHz at slow_cold sample 2 (at least 20 MHz), hd3_mismatch -55.34 dBc at fast_hot sample 5 (at most -52 dBc), hd2_mismatch -64.98 dBc at typical sample 5 (stretch, at most -55 dBc), range_ratio_mismatch 1.984 at typical sample 6 (1.94 to 2.06) and bias_conductance_mismatch 0.155 at typical sample 2 (at least 0.1). fmax, span and HD3 are the worse half's in each sample, and SNDR and HD2 those of the difference of the two halves.
+Over mismatch, the samples nearest their limits in that run were: sndr_mismatch 55.27 dB at fast_hot sample 1 (at least 50 dB), fmax_mismatch 39.15 MHz at fast_hot sample 2 (at most 45 MHz), span_mismatch 21.77 MHz at slow_cold sample 2 (at least 20 MHz), hd3_mismatch -53.21 dBc at fast_hot sample 1 (at most -52 dBc), hd2_mismatch -75.12 dBc at typical sample 3 (stretch, at most -55 dBc), range_ratio_mismatch 1.984 at typical sample 8 (1.94 to 2.06) and bias_conductance_mismatch 0.155 at typical sample 1 (at least 0.1). fmax, span and HD3 are the worse half's in each sample, and SNDR and HD2 those of the difference of the two halves.
 
-In that run signoff/dunlin_tune.toml and signoff/dunlin_ring.toml ended SIGNOFF PASS, and signoff/dunlin.toml ended SIGNOFF OPEN, not signed off: every row passed, and its faults check failed on fault_circuit_model alone, whose slip stops the ring so that the model bench gives no figure (signoff/pending). The run took 40.6 minutes and 265 CPU minutes on eight cores, over the plan's 30 minutes and 150 CPU minutes (Run times, section 1; signoff/pending).
+In that run the configurations of the drawn cells (signoff/dunlin_tune.toml, dunlin_ring.toml, dunlin_bias.toml, dunlin_start.toml and dunlin_latch.toml) ended SIGNOFF PASS, and signoff/dunlin.toml ended SIGNOFF OPEN, not signed off: power missed its row at 660.0 uW against 600 uW with the latches extracted, and its faults check failed on fault_circuit_model and fault_circuit_reference, all three in signoff/pending. The run's time and CPU are in Run times, section 1, and stand in signoff/pending.
 
-Rows named dunlin_tune and dunlin_ring come from the drawn cells' own configurations, where that cell is extracted. In signoff/dunlin.toml the vtof, ranges, startup, bias, model and conv benches simulate the drawn tuning network and ring from their extracted netlists and every other block from its schematic, which the table's source column says. The latch bench holds no drawn cell. Model figures come from the real-number model with polynomials fitted at the corner, and the logic and flow figures from the register-transfer code and the routed decimator. Crossings outside the three corners are in doc/crossings.rst.
+Rows named after a drawn cell (dunlin_tune, dunlin_ring, dunlin_bias, dunlin_start, dunlin_latch) come from that cell's own configuration, where it is extracted. In signoff/dunlin.toml every bench simulates the drawn cells (tuning network, ring, bias reference, bias, start leak and latch) from their extracted netlists and the clock tree and the runs between blocks from their schematics, which the table's source column says. Model figures come from the real-number model with polynomials fitted at the corner, and the logic and flow figures from the register-transfer code and the routed decimator. Crossings outside the three corners are in doc/crossings.rst.
 
 ## 2. Use
 
@@ -148,13 +156,13 @@ The typical-corner conversion runs the whole ADC on transistors and prints the f
 make conv
 ```
 
-The test command, which CI runs after installing the Python packages, runs the measurement tests, draws the layouts under build/gds/ and then runs `signoff run` on every configuration in signoff/:
+The test command, which CI runs after installing the Python packages, runs the measurement tests, draws the layouts, extracts them and writes their LEF abstracts under build/, and then runs `signoff run` on every configuration in signoff/:
 
 ```
 make check
 ```
 
-The configurations are signoff/dunlin.toml, which holds every row of the specification with the drawn tuning network and ring extracted and the other blocks as schematics, and signoff/dunlin_tune.toml and signoff/dunlin_ring.toml, which hold the drawn cell's DRC, LVS and one row on that cell alone. In those two, the other blocks of the reduced deck are schematics included as the bench's fixture.
+The configurations are signoff/dunlin.toml, which holds every row of the specification with every drawn cell extracted and the clock tree and the wiring between blocks as schematics, and one configuration of kind analog for each drawn cell (signoff/dunlin_tune.toml, dunlin_ring.toml, dunlin_bias.toml for the reference and the bias together, dunlin_start.toml and dunlin_latch.toml), which holds that cell's DRC, LVS and LEF, one row on that cell alone and a planted layout fault. In those, the other drawn cells are taken extracted as the bench's fixture, and the latches and clock tree as schematics.
 
 The following sweeps run outside CI and write their records to doc/.
 
@@ -182,14 +190,33 @@ The trim code is chosen once per process at 27 C and 1.80 V by every bench that 
 
 ## 4. Layout
 
-One half's dunlin_tune and dunlin_ring are drawn by the klayout.db scripts in layout/, one file a cell, which also write the images below (generated, `--png`). The resistor units of the tuning network lie in one common-centroid row with a dummy at each end and the switches on the grounded side. The ring's stages sit in two mirrored rows, so o and ob runs have equal lengths, with the crossing at the loop end.
+Every leaf block of one half is drawn by a klayout.db script in layout/, one file a cell, with the boxes, contacts, vias and ports of one shared module (layout/sky130.py). Each script also writes the cell's image below (generated, `--png`). `make layout` draws the cells under build/gds/, extracts each with `signoff extract` under build/extracted/ and writes its LEF abstract with Magic (scripts/lef.tcl) under build/lef/; none of these is committed. Every cell is clean in DRC in KLayout and Magic, matches its schematic in LVS and has a LEF that signoff's lef check accepts, in the run named in section 1.
+
+The drawn cells, their sizes from their LEF and the row that each one's configuration holds on it alone are these.
+
+| Cell | Size (um) | Row on the cell alone |
+|---|---|---|
+| dunlin_tune | 77.15 x 226.46 | hd3 |
+| dunlin_ring | 21.58 x 9.02 | ring_span, and ring_node_spread (o0 to ob7 within 2% of their mean) |
+| dunlin_bias_ref | 99.28 x 195.62 | bias_reference_margin, with dunlin_bias |
+| dunlin_bias | 114.08 x 194.42 | bias_reference_margin, with dunlin_bias_ref |
+| dunlin_start | 12.03 x 9.72 | start_leak |
+| dunlin_latch | 25.06 x 10.14 | latch_resolve |
+
+The tuning network's resistor units lie in one common-centroid row with a dummy at each end and the switches on the grounded side, and its vt filter returns to vss on a met1 strap. The ring's stages are drawn alike with equal o and ob runs, and the crossing back to stage 0 sits in a gap of its own. The bias cell's follower mirror interleaves diode and output fingers in common centroid, its output devices and the reference's mirror pair have shorted dummies at both ends, and its resistors use the network's unit with a dummy at each end. The reference's capacitor returns to vss on metal. The latch's input and regenerating pairs are mirror images about one axis, with dummies at both ends of each matched group.
 
 ![dunlin_tune](doc/img/dunlin_tune.png)
 ![dunlin_ring](doc/img/dunlin_ring.png)
+![dunlin_bias_ref](doc/img/dunlin_bias_ref.png)
+![dunlin_bias](doc/img/dunlin_bias.png)
+![dunlin_start](doc/img/dunlin_start.png)
+![dunlin_latch](doc/img/dunlin_latch.png)
+
+A digital top that places the converter takes cells/dunlin_adc.v, a pin view of dunlin_adc with its real pins (vdd, vss, inp, inn, clk, range_l, trim1, trim0, qp[7:0], qn[7:0]). The schematic splits vdd into five metered groups, which join vdd at the macro. The top cell itself is not drawn.
 
 ## 5. Model and back-end
 
-The real-number model cells/dunlin_model.sv accumulates each ring's phase from a fourth-order V-to-f polynomial of its half, adds an independent timing error at every stage transition, and marks the stages as the FDC cells do. The model bench fits the polynomials on the reduced deck at each corner with the searched code, from nine cosine-spaced levels over 0 V to 1.8 V (both halves in a mismatch sample), also measures 1.9 V and 1.98 V, and prints the worse half's fmax, span, HD3 and overrange frequency for the rows judged over mismatch. It estimates the jitter from .noise on one stage at its trip point and from the current noise at vt, and drives the model with a coherent -1 dBFS tone at 149.5 kHz, whose difference stream gives sndr_db, hd2_dbc and hd3_dbc. ngspice devices are silent in a transient, so the jitter term is an estimate. conv fits its own polynomial at its corner and prints model_error_pct, the model against the transistors' mean counts in percent of full scale.
+The real-number model cells/dunlin_model.sv takes the pins of the pin view, with the supplies and inputs as reals. It accumulates each ring's phase from a fourth-order V-to-f polynomial of its half, adds an independent timing error at every stage transition, and marks the stages as the FDC cells do. Its polynomials hold for one range, one trim code and one supply, given as its parameters; under any other range_l, trim1, trim0 or supply, or an unknown one, its marks are unknown, which the logic bench tries. The model bench fits the polynomials on the reduced deck at each corner with the searched code, from nine cosine-spaced levels over 0 V to 1.8 V (both halves in a mismatch sample), also measures 1.9 V and 1.98 V, and prints the worse half's fmax, span, HD3 and overrange frequency for the rows judged over mismatch. It estimates the jitter from .noise on one stage at its trip point and from the current noise at vt, and drives the model with a coherent -1 dBFS tone at 149.5 kHz, whose difference stream gives sndr_db, hd2_dbc and hd3_dbc. ngspice devices are silent in a transient, so the jitter term is an estimate. conv fits its own polynomial at its corner and prints model_error_pct, the model against the transistors' mean counts in percent of full scale.
 
 cells/dunlin_count.sv registers the difference of the halves' mark counts, and cells/dunlin_sinc3.sv decimates it by 50 (22-bit output, valid strobe, synchronous reset); cells/dunlin_backend.sv joins the two. The logic bench runs a self-checking Icarus testbench around the model with a reset test, and the flow bench takes count and sinc3 through the stock OpenROAD flow for sky130hd (flow/, build under build/flow/) and times the routed block at the slow and fast corners with a 5% derate. doc/datasheet.rst gives every figure with its source.
 
@@ -199,13 +226,13 @@ The project is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a file: leaf blocks and the levels above, and the SystemVerilog model, count, sinc3 and back-end top |
+| cells/ | one subcircuit a file: leaf blocks and the levels above, the pin view of the converter, and the SystemVerilog model, count, sinc3 and back-end top |
 | flow/ | the stock OpenROAD flow's configuration and constraints of the back-end |
-| layout/ | klayout.db drawing scripts of the drawn cells, and the kit's layer table |
+| layout/ | klayout.db drawing scripts of the drawn cells, and the shared helpers and layer table |
 | benches/ | ngspice decks, Icarus testbenches and command benches, one a figure group |
 | dunlin/ | measurement code: ngspice runs, frequency, duty cycle, counts, harmonics, SNDR, trim search, jitter estimate, model runs |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
 | sweeps/ | the configuration of the crossing corners, used by `make crossings` only |
-| scripts/ | the sweeps' drivers, the results tables and the datasheet's plots |
+| scripts/ | the sweeps' drivers, the results tables, the datasheet's plots and the LEF writer |
 | tests/ | tests of the measurement code with inputs in tests/cases/, and planted faults in tests/faults/ |
 | doc/ | datasheet, design review, failures met, drift, crossings, run times, images |
