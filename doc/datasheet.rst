@@ -192,7 +192,7 @@ code in Icarus and from the routed decimator.
 
 .. characteristics: written by scripts/results.py
 
-The figures below come from bash .ci/run in a fresh clone with an empty HOME, commit 89a4678, one line per row of the specification
+The figures below come from the last whole run of CI (bash .ci/run in a fresh clone with an empty HOME, commit 89a4678), one line per row of the specification
 and of the design's own bounds. The worst figure is the one nearest its limit.
 
 .. list-table::

@@ -15,7 +15,7 @@ Counts per clock are c = 16 f_ring / f_clk in each half (0 to 8), and d[n] = c_p
 ## 1. Results
 
 <!-- results: written by scripts/results.py -->
-The figures below come from bash .ci/run in a fresh clone with an empty HOME, commit 89a4678. A row that is absent was not measured in that run and stands in signoff/pending.
+The figures below come from the last whole run of CI (bash .ci/run in a fresh clone with an empty HOME, commit 89a4678). A row that is absent was not measured in that run and stands in signoff/pending.
 
 | Row | Corner | Figure | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|
