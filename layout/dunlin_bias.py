@@ -115,25 +115,23 @@ def build():
     box("met2", RES_PITCH + UNIT_W / 2 - 0.165, 0.8, f_x + 0.15, 1.2)
     box("met2", f_x - 0.15, 0.8, f_x + 0.15, f_y)
 
+    def pfet_row(drains, gate, y, width, gate_y, vt_y):
+        columns, gates = paired(drains, gate)
+        row = cell.finger_row("p", ROW_X, y, width, MIRROR_L, columns, gates, "vdd", lvt=True)
+        gate_stub(row, gate_y)
+        cell.track(row, gate, gate_y, extra=[row["gates"][1][0]])
+        cell.track(row, "vt", vt_y)
+        return row
+
     # follower mirror, common centroid
-    columns, gates = paired(MIRROR_PAIRS, "q")
-    mirror = cell.finger_row("p", ROW_X, MIRROR_Y, MIRROR_W, MIRROR_L, columns, gates, "vdd", lvt=True)
     mirror_q_y = MIRROR_Y + 3.3
     mirror_vt_y = MIRROR_Y + 1.5
-    stub_x = mirror["gates"][1][0]
-    gate_stub(mirror, mirror_q_y)
-    cell.track(mirror, "q", mirror_q_y, extra=[stub_x])
-    cell.track(mirror, "vt", mirror_vt_y)
+    mirror = pfet_row(MIRROR_PAIRS, "q", MIRROR_Y, MIRROR_W, mirror_q_y, mirror_vt_y)
 
     # output devices from p
-    columns, gates = paired(OUTPUT_PAIRS, "p")
-    output = cell.finger_row("p", ROW_X, OUTPUT_Y, OUTPUT_W, MIRROR_L, columns, gates, "vdd", lvt=True)
     output_p_y = OUTPUT_Y + 8.2
     output_vt_y = OUTPUT_Y + 6.8
-    stub_x = output["gates"][1][0]
-    gate_stub(output, output_p_y)
-    cell.track(output, "p", output_p_y, extra=[stub_x])
-    cell.track(output, "vt", output_vt_y)
+    output = pfet_row(OUTPUT_PAIRS, "p", OUTPUT_Y, OUTPUT_W, output_p_y, output_vt_y)
 
     # one n-well over both pfet rows
     well_right = max(mirror["x1"], output["x1"]) + 0.4
@@ -160,14 +158,5 @@ def build():
     label("met1", "vss", ROW_X + 1.0, sum(rail) / 2)
 
 
-def main(argv):
-    if not argv or argv[0].startswith("-"):
-        print("usage: dunlin_bias.py OUT.gds [--png PATH]", file=sys.stderr)
-        return 2
-    build()
-    cell.write(argv[0], argv[argv.index("--png") + 1] if "--png" in argv else None)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(sky130.main(sys.argv[1:], build, cell, "dunlin_bias.py"))

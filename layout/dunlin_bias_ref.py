@@ -201,14 +201,5 @@ def build():
     label("met1", "vss", ROW_X + 1.0, bar_y)
 
 
-def main(argv):
-    if not argv or argv[0].startswith("-"):
-        print("usage: dunlin_bias_ref.py OUT.gds [--png PATH]", file=sys.stderr)
-        return 2
-    build()
-    cell.write(argv[0], argv[argv.index("--png") + 1] if "--png" in argv else None)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(sky130.main(sys.argv[1:], build, cell, "dunlin_bias_ref.py"))

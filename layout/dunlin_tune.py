@@ -348,14 +348,5 @@ def build():
         square("mcon", tie_x, y, 0.17)
 
 
-def main(argv):
-    if not argv or argv[0].startswith("-"):
-        print("usage: dunlin_tune.py OUT.gds [--png PATH]", file=sys.stderr)
-        return 2
-    build()
-    cell.write(argv[0], argv[argv.index("--png") + 1] if "--png" in argv else None)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(sky130.main(sys.argv[1:], build, cell, "dunlin_tune.py"))

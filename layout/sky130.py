@@ -2,6 +2,8 @@
 # sky130.py  kit layers and image output for the drawing scripts
 # ----------------------------------------------------------------------------
 
+import sys
+
 import klayout.db as db
 
 # drawing layers, GDS layer and datatype
@@ -312,3 +314,13 @@ class Drawing:
         for via_x in contact_row(x + 0.5, x + side - 0.5, pitch):
             for via_y in contact_row(y + 0.5, y + side - 0.5, pitch):
                 self.square("via3", via_x, via_y, 0.2)
+
+
+def main(argv, build, cell, script):
+    """Command line of a drawing script: OUT.gds [--png PATH]."""
+    if not argv or argv[0].startswith("-"):
+        print(f"usage: {script} OUT.gds [--png PATH]", file=sys.stderr)
+        return 2
+    build()
+    cell.write(argv[0], argv[argv.index("--png") + 1] if "--png" in argv else None)
+    return 0
