@@ -52,7 +52,8 @@ ISLAND     = 0.56       # contact to contact across a diffusion gap
 STUB_PITCH = 0.40       # two met1 stubs side by side
 POLY_SPACE = 0.21       # between two gate heads
 STUB_W     = 0.26
-TRACK_W    = 0.26
+TRACK_W    = 0.14       # least met2 width, for the least wiring capacitance
+PAD        = (0.32, 0.26)  # met2 over each via1 on a track, 0.085 and 0.055 of enclosure
 C          = sky130.CONTACT
 
 # Islands of diffusion, left half from the axis outward: kind, width, low
@@ -212,6 +213,7 @@ def stub(x, y_from, net):
     # Stubs of one net that nearly line up share the first one's via.
     if not any(other[3] == net and abs(other[0] - x) < STUB_PITCH for other in stubs):
         square("via", x, y, 0.15)
+        box("met2", x - PAD[0] / 2, y - PAD[1] / 2, x + PAD[0] / 2, y + PAD[1] / 2)
     stubs.append((x, y1, y2, net))
 
 

@@ -173,6 +173,48 @@ Power over its row with the latches extracted
    ap, an and the clock pin). Its latch pair and regenerating pfets were also
    widened to 0.75 um for the resolution time, and the clock tree drives
    the heavier clock pins.
-:Fix: None yet. A latch drawn for power, with op, on and the clock run
-   short, is the next step. The row stands in signoff/pending.
+:Fix: None that meets the row; see the next entry. The row stands in
+   signoff/pending.
 :Run: The whole CI run of commit 1d0779e (conv at typical).
+
+Latch drawn again for power, first attempt on the power row
+-----------------------------------------------------------
+
+:Symptom: The power row missed by 60 uW with the drawn latches (entry
+   above).
+:Cause: A scratch deck outside the project (both clock branches of eight
+   FDC cells each on dunlin_clktree at typical, the ring nodes driven from
+   0 V to 0.8 V at 23.7 MHz) gave 144.8 uW an FDC branch and 116.4 uW of
+   clock tree with the drawn latch, 99.7 uW and 80.4 uW with its
+   schematic, and 102.6 uW and 80.5 uW with the drawn latch's wiring
+   capacitors removed, so the wiring is the whole difference. Removing one
+   net's wiring at a time, the clock pin's 5.6 fF cost 57 uW of the
+   converter's power, the tail node's 5.2 fF 34 uW, op and on 31 uW, ap and
+   an 27 uW, opb and onb 25 uW, and q and qb 27 uW.
+:Fix: Four placements were tried, each clean of touching stubs and each
+   run through the same deck and through the latch bench's slow_cold case
+   on its extracted netlist:
+
+   - the latch tail on the axis and the latch pair beside it, the
+     regenerating pfets outside: 34 uW less, but op and on ran 8 um and
+     the latch resolved in 3.25 ns, and with the tracks reordered for
+     symmetric op and on it decided 10 mV the wrong way at 250 mV common
+     mode;
+   - the tail on the axis, then the regenerating pfets, then the pair:
+     32 uW less and 2.97 ns, one per cent under the row;
+   - the tail on the axis in the first placement's order otherwise: 3.05 ns.
+
+   The removal runs showed why: the latch's resolution rests on the
+   charge that the tail node and ap and an hold at the clock's fall, so
+   the wiring that costs power there also speeds the decision, and
+   removing op and on's mutual 1.3 fF alone moved 3.25 ns to 2.63 ns. The
+   placement was kept, and its met2 tracks were narrowed from 0.26 um to
+   the least 0.14 um with a pad at each via: 45.2 fF of wiring in place of
+   47.8 fF, 13 uW less in the scratch deck, and 2.49 ns at slow_cold.
+   That leaves the converter about 45 uW over its row. The FDC cells are at
+   the plan's budget with schematic latches; the cores, bias reference and
+   input pins take about 75 uW over the plan's 150 uW and the clock tree
+   about 25 uW over its 75 uW, so the row is not reached by the latch
+   alone.
+:Run: ``signoff run signoff/dunlin_latch.toml`` (SIGNOFF PASS) on the
+   narrowed tracks; the scratch runs above for the placements tried.
