@@ -5,7 +5,8 @@
 .subckt dunlin_latch inp inn clk q vdd vss
 
 * preamplifier
-xpre_tail ptail vss   vdd   vdd sky130_fd_pr__pfet_01v8     w=0.42 l=12   ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.9 uA at typical, sets the aperture delay
+xpre_tlb  ptail vss   ptm   vdd sky130_fd_pr__pfet_01v8     w=0.42 l=12   ad=0.122 as=0.122 pd=1.42 ps=1.42 $ with xpre_tla about 0.45 uA at typical, half the power of one and a faster latch, since pp and pn sit lower
+xpre_tla  ptm   vss   vdd   vdd sky130_fd_pr__pfet_01v8     w=0.42 l=12   ad=0.122 as=0.122 pd=1.42 ps=1.42 $ second of the series pair: the kit has no pfet_01v8 model bin for one 24 um gate at 0.42 um
 xpre_inp  pn    inp   ptail vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest lvt device, low load and kickback on the ring
 xpre_inn  pp    inn   ptail vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest lvt device, low load and kickback on the ring
 xpre_ldp  pp    pp    vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeps pp low enough for the pair at 0.3 V input

@@ -39,7 +39,8 @@ PRE_HEAD   = PRE_DIFF + 0.42 + 0.40
 PRE_TIE    = PRE_DIFF - 0.35
 TAIL_DIFF  = 7.45
 TAIL_W     = 0.42
-TAIL_L     = 12.0
+TAIL_L     = 12.0       # each of the two tail pfets in series
+TAIL_UPPER = -1.4       # inner end of the upper tail pfet, clear of the pn track
 TAIL_HEAD  = TAIL_DIFF + TAIL_W + 0.40
 LOAD_DIFF  = 8.45       # bottom of the diode loads, 0.34 clear of the well
 LOAD_HEAD  = LOAD_DIFF + 0.42 + 0.35
@@ -322,22 +323,38 @@ def main(argv):
     for x, y, net in points:
         reached.setdefault(net, []).append((x, y))
 
-    # preamplifier tail, drain on the axis
+    # preamplifier tail, two long pfets in series: the lower one's drain on
+    # the axis, the upper one left of the axis clear of the pn track, their
+    # middle node joined on met2 along the band
     tail_top = TAIL_DIFF + TAIL_W
-    tail_gate = (0.14, 0.14 + TAIL_L)
-    tail_source = tail_gate[1] + 0.14
-    box("diff", -END, TAIL_DIFF, tail_source + END, tail_top)
-    box("psdm", -END - 0.125, TAIL_DIFF - 0.125, tail_source + END + 0.125, tail_top + 0.125)
-    box("poly", tail_gate[0], TAIL_DIFF - 0.13, tail_gate[1], tail_top + 0.13)
-    tail_head_x = tail_gate[1] - 0.3
-    box("poly", tail_head_x - 0.165, tail_top, tail_head_x + 0.165, TAIL_HEAD)
-    head(tail_head_x, TAIL_HEAD, 0.33)
-    square("npc", tail_head_x, TAIL_HEAD, 0.37)
     tail_mid = TAIL_DIFF + TAIL_W / 2
-    for x in (0.0, tail_source):
-        square("licon1", x, tail_mid, C)
-        box("li1", x - 0.085, tail_mid - 0.165, x + 0.085, tail_mid + 0.165)
-    box("li1", tail_source - 0.085, HEIGHT - TAP[0], tail_source + 0.085, tail_mid)
+    tail_heads = []
+    tail_ends = []
+    for start, sign in ((0.0, 1), (TAIL_UPPER, -1)):
+        inner, outer = start, start + sign * (TAIL_L + 0.28)
+        box("diff", min(inner, outer) - END, TAIL_DIFF, max(inner, outer) + END, tail_top)
+        box("psdm", min(inner, outer) - END - 0.125, TAIL_DIFF - 0.125,
+            max(inner, outer) + END + 0.125, tail_top + 0.125)
+        gate = sorted((inner + sign * 0.14, outer - sign * 0.14))
+        box("poly", gate[0], TAIL_DIFF - 0.13, gate[1], tail_top + 0.13)
+        tail_head_x = outer - sign * 0.44
+        box("poly", tail_head_x - 0.165, tail_top, tail_head_x + 0.165, TAIL_HEAD)
+        head(tail_head_x, TAIL_HEAD, 0.33)
+        square("npc", tail_head_x, TAIL_HEAD, 0.37)
+        tail_heads.append(tail_head_x)
+        for x in (inner, outer):
+            square("licon1", x, tail_mid, C)
+            box("li1", x - 0.085, tail_mid - 0.165, x + 0.085, tail_mid + 0.165)
+        tail_ends.append((inner, outer))
+    (_, middle_right), (middle_left, source) = tail_ends
+    box("li1", source - 0.085, HEIGHT - TAP[0], source + 0.085, tail_mid)
+    for x in (middle_left, middle_right):
+        square("mcon", x, tail_mid, C)
+        box("met1", x - 0.16, tail_mid - 0.13, x + 0.16, tail_mid + 0.13)
+        square("via", x, tail_mid, 0.15)
+    box("met2", middle_left - 0.16, tail_mid - 0.13, middle_right + 0.16, tail_mid + 0.13)
+    tail_left = source - END
+    tail_right = middle_right + END
 
     # ptail: tail drain straight down to the common source of the input pair
     (_, ptail_y), = reached["ptail"]
@@ -363,8 +380,8 @@ def main(argv):
         cell.label("met1", net, x, y, box=(x - 0.13, y - 0.16, x + 0.13, y + 0.16))
 
     # extent and rails
-    left = round(min(extent[0] for extent in extents) - 0.3, 2)
-    strap = round(max(max(extent[1] for extent in extents), tail_source + END) + 0.45, 2)
+    left = round(min(min(extent[0] for extent in extents), tail_left) - 0.3, 2)
+    strap = round(max(max(extent[1] for extent in extents), tail_right) + 0.45, 2)
     right = strap + 0.25
     cell.tie_strip(left, TAP[0], right, TAP[1], "psdm")
     cell.tie_strip(left, HEIGHT - TAP[1], right, HEIGHT - TAP[0], "nsdm")
@@ -377,10 +394,11 @@ def main(argv):
     box("met1", left, TOP_TAP[0] - 0.035, right, TOP_TAP[1] + 0.035)
     box("nwell", left - 0.2, P_DIFF - 0.75 - 0.18, right + 0.2, tail_top + 0.18)
 
-    # tail gate up to the upper vss rail, both vss rails joined on met2 at
+    # tail gates up to the upper vss rail, both vss rails joined on met2 at
     # the right edge
-    square("mcon", tail_head_x, TAIL_HEAD, C)
-    box("met1", tail_head_x - 0.13, TAIL_HEAD - 0.16, tail_head_x + 0.13, TOP_TAP[0])
+    for tail_head_x in tail_heads:
+        square("mcon", tail_head_x, TAIL_HEAD, C)
+        box("met1", tail_head_x - 0.13, TAIL_HEAD - 0.16, tail_head_x + 0.13, TOP_TAP[0])
     for y in (0.3, sum(TOP_TAP) / 2):
         square("via", strap, y, 0.15)
         box("met1", strap - 0.13, y - 0.16, strap + 0.13, y + 0.16)

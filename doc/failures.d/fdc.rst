@@ -211,10 +211,57 @@ Latch drawn again for power, first attempt on the power row
    placement was kept, and its met2 tracks were narrowed from 0.26 um to
    the least 0.14 um with a pad at each via: 45.2 fF of wiring in place of
    47.8 fF, 13 uW less in the scratch deck, and 2.49 ns at slow_cold.
-   That leaves the converter about 45 uW over its row. The FDC cells are at
-   the plan's budget with schematic latches; the cores, bias reference and
-   input pins take about 75 uW over the plan's 150 uW and the clock tree
-   about 25 uW over its 75 uW, so the row is not reached by the latch
-   alone.
 :Run: ``signoff run signoff/dunlin_latch.toml`` (SIGNOFF PASS) on the
    narrowed tracks; the scratch runs above for the placements tried.
+
+Preamplifier tail halved, second attempt on the power row
+---------------------------------------------------------
+
+:Symptom: With the narrowed tracks the converter was still about 45 uW
+   over its power row (scratch estimate).
+:Cause: Each latch's preamplifier draws about 0.9 uA from vdd without
+   pause, 26 uW for the sixteen latches.
+:Fix: The tail is two 0.42/12 um pfets in series, since the kit has no
+   pfet_01v8 model bin for one 24 um gate at 0.42 um; the second lies left
+   of the axis in the preamplifier's band, joined on met2. The tail current
+   is about half, pn and pp sit lower, and the latch resolves 10 mV in
+   2.37 ns at slow_cold (2.49 ns before). The scratch deck gave 12.6 uW
+   less. conv at typical on every drawn cell extracted gave 633.4 uW at
+   mid-scale (660.0 uW before the two attempts): FDC cells 149.0 uW and
+   149.0 uW, clock tree 110.5 uW, cores 87.2 uW each, reference 27.9 uW and
+   input pins 22.5 uW, with min_step 1.675 count and the model within
+   0.60% of full scale.
+:Run: ``signoff run signoff/dunlin_latch.toml`` (SIGNOFF PASS), and
+   ``signoff sim signoff/dunlin.toml conv --corner typical --samples 0``.
+
+Clock branch inverters halved, third attempt on the power row
+-------------------------------------------------------------
+
+:Symptom: The clock tree takes about 110 uW against the plan's 75 uW.
+:Cause: Each branch inverter (clkinv_4) drives eight FDC clock pins and
+   its 30 fF branch; its own input and output capacitance is part of the
+   load.
+:Fix: None kept. clkinv_2 in both branch stages saved 3.6 uW of clock
+   tree in the scratch deck, but the slower edges cost 1 uW more in each
+   FDC branch, and the latch resolved in 2.59 ns in place of 2.49 ns at
+   slow_cold.
+:Run: The scratch deck above and the latch bench's slow_cold case with
+   the edited tree.
+
+The power row after three attempts
+----------------------------------
+
+:Symptom: 633.4 uW at typical against 600 uW.
+:Cause: With the latches as schematics the FDC cells sat at the plan's
+   320 uW budget. The rest is over the plan's budgets: the cores, the
+   shared reference and the input pins take 225 uW against 150 uW (120 uW
+   for networks, bias and inputs and 30 uW for the rings), and the clock
+   tree 110 uW against 75 uW. The latch's own wiring now costs about
+   35 uW, and a placement with less cost lost the resolution row's margin
+   (first attempt).
+:Fix: None within the latch. The row stands in signoff/pending with its
+   figure. The way that the architecture names (section 4, Budgets) to
+   free about 60 uW, a flip-flop pair of the project's own in place of the
+   two kit flip-flops of each FDC cell, is a new block not yet built.
+:Run: ``signoff sim signoff/dunlin.toml conv --corner typical --samples 0``
+   at the commit of the second attempt.
