@@ -64,7 +64,7 @@ taken twice because both halves share them.
    * - vdd
      - supply
      - 1.62 V to 1.98 V
-     - 659.9 uW at typical and mid-scale
+     - 633.4 uW at typical and mid-scale
      - In the schematic, five groups (vdd_ref, vdd_core_p, vdd_core_n,
        vdd_fdc_p, vdd_fdc_n, vdd_clk) so that each group's current can be
        metered; they join vdd at the macro
@@ -81,7 +81,7 @@ taken twice because both halves share them.
    * - clk
      - digital in
      - 0 V to vdd
-     - 11.5 fF at typical, 6.7 fF to 11.5 fF over the corners, as charge a cycle over vdd
+     - 11.3 fF at typical, 6.5 fF to 11.3 fF over the corners, as charge a cycle over vdd
      - 100 MHz, 50% duty cycle
    * - range_l
      - digital in, static
@@ -192,7 +192,7 @@ code in Icarus and from the routed decimator.
 
 .. characteristics: written by scripts/results.py
 
-The figures below come from the last whole run of CI (bash .ci/run in a fresh clone with an empty HOME, commit 89a4678), one line per row of the specification
+The figures below come from the last whole run of CI (bash .ci/run in a fresh clone with an empty HOME, commit 0e20640), one line per row of the specification
 and of the design's own bounds. The worst figure is the one nearest its limit.
 
 .. list-table::
@@ -210,48 +210,48 @@ and of the design's own bounds. The worst figure is the one nearest its limit.
    * - conversion_typical
      - Five DC levels at typical, least rise of mean difference count
      - at least 0.5 count
-     - 1.625
-     - 1.625
+     - 1.675
+     - 1.675
      - typical
      - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - conversion
      - Five DC levels, least rise of mean difference count
      - at least 0.5 count
-     - 1.625
-     - 1.4
+     - 1.675
+     - 1.375
      - slow_cold
      - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - model_agreement
      - Model against transistors, worst mean-count error per level
      - at most 1.5 %FS
-     - 0.599
-     - 0.599
+     - 0.5985
+     - 0.5985
      - typical
      - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - power
      - Power at mid-scale, both halves, FDC, clock tree and inputs
      - at most 600 uW
-     - 659.9
-     - 659.9
+     - 633.4
+     - 633.4
      - typical
      - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - unmet
    * - hd3
      - Single-half static V-to-f HD3 at full scale, range H
      - at most -52 dBc
-     - -66.67
-     - -59.5
-     - slow_cold
+     - -66.89
+     - -58.85
+     - fast_hot
      - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - ring_fmax
      - Highest ring frequency over the input range
      - at most 45 MHz
-     - 36.47
-     - 38.98
+     - 36.52
+     - 39.13
      - fast_hot
      - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
@@ -259,64 +259,64 @@ and of the design's own bounds. The worst figure is the one nearest its limit.
      - Ring frequency span over the whole input range
      - at least 20 MHz
      - not run
-     - 22.04
+     - 22.03
      - slow_cold
      - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - startup
      - Ring start-up from rest and from its latched states
      - at most 1000 ns
-     - 407.4
-     - 703.9
+     - 407.5
+     - 704.2
      - slow_cold
      - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - range_ratio
      - Range H to range L full-scale ratio
      - 1.94 to 2.06
-     - 1.991
-     - 1.989
-     - slow_cold
+     - 1.992
+     - 1.992
+     - typical
      - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - range_ratio_mismatch
      - Range H to range L full-scale ratio, mismatch samples
      - 1.94 to 2.06
-     - mean 1.99
-     - 1.984
-     - typical sample 8
+     - mean 1.989
+     - 1.983
+     - typical sample 2
      - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - latch_resolve
      - Sampling latch resolves 10 mV
      - at most 3 ns
      - not run
-     - 2.539
+     - 2.368
      - slow_cold
      - schematic, latch extracted
      - met
    * - sndr
      - SNDR, -1 dBFS at 150 kHz in 500 kHz, range H
      - at least 50 dB
-     - 60.95
-     - 57.88
+     - 60.56
+     - 55.31
      - fast_hot
      - model
      - met
    * - sndr_typical
      - SNDR at typical, -1 dBFS at 150 kHz in 500 kHz
      - at least 58 dB
-     - 60.95
-     - 60.95
+     - 60.56
+     - 60.56
      - typical
      - model
      - met (stretch)
    * - hd2_mismatch
      - HD2 with mismatched halves
      - at most -55 dBc
-     - mean -78.39
-     - -75.12
-     - typical sample 3
+     - mean -73.51
+     - -70.6
+     - typical sample 1
      - model
      - met (stretch)
    * - logic_bench
@@ -362,15 +362,15 @@ and of the design's own bounds. The worst figure is the one nearest its limit.
    * - latch_kickback
      - Latch kickback onto a ring node per clock
      - at most 0.4 fC
-     - 0.09054
-     - 0.2048
+     - 0.0742
+     - 0.1353
      - fast_hot
      - schematic, latch extracted
      - met
    * - start_leak
      - Start leak current against the ring current, at 0 V and 1.8 V
      - at most 5 %
-     - 1.567
+     - 1.574
      - 2.563
      - slow_cold
      - schematic, bias and bias_ref and latch and ring and start and tune extracted
@@ -378,33 +378,33 @@ and of the design's own bounds. The worst figure is the one nearest its limit.
    * - sndr_mismatch
      - SNDR with mismatched halves, -1 dBFS at 150 kHz in 500 kHz
      - at least 50 dB
-     - mean 60.02
-     - 55.27
-     - fast_hot sample 1
+     - mean 60
+     - 56.24
+     - fast_hot sample 2
      - model
      - met
    * - fmax_mismatch
      - Highest ring frequency of either half over the input range, mismatch samples
      - at most 45 MHz
-     - mean 38.96
-     - 39.15
-     - fast_hot sample 2
+     - mean 39.17
+     - 39.39
+     - fast_hot sample 3
      - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - span_mismatch
      - Smaller ring frequency span of the halves, mismatch samples
      - at least 20 MHz
-     - mean 21.89
-     - 21.77
-     - slow_cold sample 2
+     - mean 21.9
+     - 21.84
+     - slow_cold sample 3
      - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - hd3_mismatch
      - Larger single-half static V-to-f HD3 of the halves, mismatch samples
      - at most -52 dBc
-     - mean -57.7
-     - -53.21
-     - fast_hot sample 1
+     - mean -58.75
+     - -53.11
+     - fast_hot sample 2
      - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - bias_conductance
@@ -458,8 +458,8 @@ and of the design's own bounds. The worst figure is the one nearest its limit.
    * - dunlin_tune: hd3
      - Single-half static V-to-f HD3 at full scale, range H, drawn tuning network
      - at most -52 dBc
-     - -64.07
-     - -57.29
+     - -66.99
+     - -56.45
      - fast_hot
      - extracted
      - met
@@ -467,7 +467,7 @@ and of the design's own bounds. The worst figure is the one nearest its limit.
      - Ring frequency span over the whole input range, drawn ring
      - at least 20 MHz
      - not run
-     - 22.51
+     - 22.49
      - slow_cold
      - extracted
      - met
@@ -487,19 +487,19 @@ and of the design's own bounds. The worst figure is the one nearest its limit.
      - typical
      - extracted
      - met
+   * - dunlin_start: start_leak
+     - Start leak current against the ring current, at 0 V and 1.8 V, drawn leak
+     - at most 5 %
+     - 1.572
+     - 2.563
+     - slow_cold
+     - extracted
+     - met
    * - dunlin_latch: latch_resolve
      - Sampling latch resolves 10 mV, drawn latch
      - at most 3 ns
      - not run
-     - 2.539
-     - slow_cold
-     - extracted
-     - met
-   * - dunlin_start: start_leak
-     - Start leak current against the ring current, at 0 V and 1.8 V, drawn leak
-     - at most 5 %
-     - 1.568
-     - 2.566
+     - 2.368
      - slow_cold
      - extracted
      - met
@@ -592,28 +592,28 @@ minus that at -1.8 V, with the searched code.
      - Full scale (counts)
    * - typical
      - 0
-     - 61.0
-     - -87.2
-     - -62.9
-     - 9.8
+     - 60.6
+     - -98.1
+     - -62.0
+     - 9.7
      - 3.58
-     - 8.346
+     - 8.362
    * - slow_cold
      - 0
      - 62.7
-     - -114.9
-     - -65.2
+     - -90.8
+     - -65.8
      - 11.2
      - 3.32
      - 7.050
    * - fast_hot
      - 1
-     - 57.9
-     - -108.7
-     - -59.3
-     - 11.2
+     - 55.3
+     - -106.3
+     - -55.8
+     - 11.1
      - 3.94
-     - 8.991
+     - 9.016
 
 .. end of model corners
 
@@ -642,139 +642,139 @@ leaves the offset, which the system must remove.
      - f(0), P and N half (MHz)
    * - typical sample 1
      - 0
-     - 61.2
-     - -83.3
-     - -58.6
-     - 36.66
-     - 25.94
-     - +0.1
-     - 10.7 and 10.6
+     - 59.8
+     - -70.6
+     - -59.5
+     - 36.72
+     - 25.96
+     - +0.7
+     - 10.7 and 10.4
    * - typical sample 2
      - 0
-     - 61.8
-     - -76.2
-     - -60.6
-     - 36.77
-     - 25.85
-     - +0.6
-     - 10.8 and 10.6
+     - 63.2
+     - -76.5
+     - -65.9
+     - 36.83
+     - 25.92
+     - +0.9
+     - 10.9 and 10.4
    * - typical sample 3
      - 0
-     - 61.3
-     - -75.1
-     - -61.8
-     - 36.53
-     - 25.90
-     - -0.5
-     - 10.4 and 10.6
+     - 61.1
+     - -73.7
+     - -62.1
+     - 36.92
+     - 25.93
+     - -1.1
+     - 10.4 and 11.0
    * - typical sample 4
      - 0
-     - 60.2
-     - -78.9
-     - -60.6
-     - 36.25
-     - 26.01
-     - +0.2
-     - 10.2 and 10.1
+     - 60.8
+     - -76.1
+     - -57.8
+     - 36.31
+     - 25.98
+     - -0.0
+     - 10.3 and 10.3
    * - typical sample 5
      - 0
-     - 64.6
-     - -78.4
-     - -71.7
-     - 36.43
-     - 25.91
-     - +0.3
+     - 59.8
+     - -70.7
+     - -58.4
+     - 36.48
+     - 25.96
+     - +0.4
      - 10.5 and 10.3
    * - slow_cold sample 1
      - 0
-     - 62.2
-     - -81.9
-     - -63.4
-     - 30.35
-     - 21.88
-     - +0.1
-     - 8.4 and 8.4
+     - 63.2
+     - -73.1
+     - -64.4
+     - 30.36
+     - 21.91
+     - +0.9
+     - 8.5 and 8.1
    * - slow_cold sample 2
      - 0
-     - 63.0
-     - -75.7
-     - -61.0
-     - 30.57
-     - 21.77
-     - +0.7
-     - 8.7 and 8.4
+     - 60.1
+     - -78.6
+     - -59.8
+     - 30.58
+     - 21.88
+     - +1.0
+     - 8.7 and 8.2
    * - slow_cold sample 3
      - 0
-     - 60.4
-     - -79.7
-     - -60.0
-     - 30.30
-     - 21.89
-     - -0.6
-     - 8.1 and 8.4
+     - 61.5
+     - -78.2
+     - -59.2
+     - 30.67
+     - 21.84
+     - -1.5
+     - 8.1 and 8.8
    * - slow_cold sample 4
      - 0
-     - 60.8
-     - -77.8
-     - -59.6
-     - 29.98
-     - 21.99
-     - +0.3
-     - 8.0 and 7.8
+     - 61.3
+     - -73.0
+     - -62.3
+     - 29.99
+     - 21.93
+     - -0.0
+     - 8.0 and 8.0
    * - slow_cold sample 5
      - 0
-     - 61.1
-     - -93.1
-     - -60.3
-     - 30.16
-     - 21.90
-     - +0.4
-     - 8.2 and 8.1
+     - 62.8
+     - -76.2
+     - -61.5
+     - 30.15
+     - 21.93
+     - +0.5
+     - 8.2 and 8.0
    * - fast_hot sample 1
      - 1
-     - 55.3
-     - -92.6
-     - -53.2
-     - 39.12
-     - 27.95
-     - +0.2
-     - 11.2 and 11.1
+     - 57.3
+     - -63.6
+     - -56.0
+     - 39.28
+     - 28.01
+     - +0.6
+     - 11.2 and 10.9
    * - fast_hot sample 2
      - 1
-     - 57.4
-     - -64.6
-     - -55.1
-     - 39.15
-     - 27.81
-     - +0.5
-     - 11.2 and 11.0
+     - 56.2
+     - -69.3
+     - -53.1
+     - 39.34
+     - 27.94
+     - +0.8
+     - 11.3 and 10.9
    * - fast_hot sample 3
      - 1
-     - 58.1
-     - -74.3
-     - -55.2
-     - 38.97
-     - 27.90
-     - -0.4
-     - 10.8 and 11.1
+     - 56.3
+     - -72.0
+     - -55.0
+     - 39.39
+     - 27.99
+     - -0.9
+     - 10.9 and 11.4
    * - fast_hot sample 4
      - 1
-     - 56.4
-     - -86.2
-     - -54.9
-     - 38.67
-     - 27.97
-     - +0.2
-     - 10.7 and 10.6
+     - 58.2
+     - -87.4
+     - -56.7
+     - 38.86
+     - 28.02
+     - -0.1
+     - 10.8 and 10.8
    * - fast_hot sample 5
      - 1
-     - 56.7
-     - -72.3
-     - -54.2
-     - 38.86
-     - 27.87
-     - +0.3
-     - 10.9 and 10.8
+     - 58.4
+     - -65.7
+     - -59.6
+     - 39.00
+     - 28.00
+     - +0.4
+     - 11.0 and 10.8
 
 .. end of model samples
 
@@ -836,10 +836,11 @@ section 4.
      - 11.5 fF
      - eight long nfets in series
    * - dunlin_latch
-     - 25.06 um x 10.14 um
-     - 47.8 fF
+     - 27.64 um x 10.14 um
+     - 49.1 fF
      - input and regenerating pairs mirrored about one axis with dummies,
-       inputs labelled at their own gates
+       inputs labelled at their own gates, met2 tracks at the least width,
+       the preamplifier tail as two long pfets in series
 
 .. image:: img/dunlin_tune.png
 
@@ -867,11 +868,13 @@ limit. The following are not met, not covered or only estimated.
    * - Item
      - What holds
    * - Power
-     - 659.9 uW at typical and mid-scale against 600 uW, with every drawn
-       cell extracted (518.4 uW with the latches as schematics). The FDC
-       cells take 319.9 uW and the clock tree 115.1 uW. The drawn latch
-       carries 47.8 fF of wiring against the 1.4 fF its schematic
-       estimated, and is not yet drawn for power (signoff/pending).
+     - 633.4 uW at typical and mid-scale against 600 uW, with every drawn
+       cell extracted (518.4 uW with the latches as schematics, 660.0 uW
+       with the first drawn latch). The FDC cells take 298.0 uW and the
+       clock tree 110.5 uW against the plan's 75 uW, and the cores,
+       reference and input pins 224.7 uW against the plan's 150 uW. Three
+       recorded attempts on the latch and the clock tree (Failures) did not
+       reach the row, which stands in signoff/pending.
    * - Planted faults
      - The ring wire slip stops the ring in the trim search and gives no
        figure, and the lost supply-slope resistor of the drawn reference
@@ -880,12 +883,12 @@ limit. The following are not met, not covered or only estimated.
        layout fault are caught.
    * - Mismatch
      - Judged over five fixed-seed samples at each corner (section 7),
-       with SNDR from 55.3 dB to 64.6 dB and HD2 at -75.1 dBc at most at
+       with SNDR from 56.2 dB to 63.2 dB and HD2 at -70.6 dBc at most at
        typical. Five samples bound no yield figure. The ring's standing
        current at 0 V is the small difference of the bias current and the
        network's, so the bias cell's matching still sets HD2 and the offset.
    * - Untrimmed offset
-     - Up to 0.73% of full scale between the halves under mismatch, in
+     - Up to 1.51% of full scale between the halves under mismatch, in
        the fifteen samples of section 7 (about 12% before the bias was
        matched). The trim does not remove it.
    * - Noise

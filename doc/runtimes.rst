@@ -10,15 +10,21 @@ Run times
 =====================
 
 The figures below come from the last whole run of CI (``bash .ci/run`` in a
-fresh clone with an empty HOME and CI=true, commit 89a4678, eight cores of
-the development machine, timed by GNU time). It exited 0 after 3254 s, 54.2
-minutes of wall time, and took 20,645 CPU seconds, 344 CPU minutes (user
-20,525 s, system 120 s). The plan's limits for the whole run are 30 minutes
+fresh clone with an empty HOME and CI=true, commit 0e20640, eight cores of
+the development machine, timed by GNU time). It exited 0 after 4613 s, 76.9
+minutes of wall time, and took 29,321 CPU seconds, 489 CPU minutes (user
+29,169 s, system 153 s). The plan's limits for the whole run are 30 minutes
 of wall time and 150 CPU minutes, so that a machine of this kind with two
 cores, up to three times slower, still finishes within CI's 120 minutes.
 Both are missed, and the run time stands in signoff/pending (section 2).
-The run before it, of commit 1d0779e, took 3340 s and 357 CPU minutes and
-failed only on the leak bench's 2 minute time limit, since raised.
+The run before it, of commit 89a4678, took 3254 s and 344 CPU minutes.
+
+Every bench took 25% to 40% more CPU time than in that run, the bias bench
+too, which simulates no latch (69 s against 88 s at typical). The same
+bias case run alone after this run took 78 s, so most of the rise is the
+machine's, under the load of every configuration at once; the latch's
+series tail adds one node to each of its sixteen copies. A whole run on a
+quiet machine was not repeated.
 
 Every ngspice run uses one thread. The command benches print their own CPU
 time. ranges, latch and flow print none, so their figures are the wall time
@@ -43,69 +49,68 @@ the longest wall time that the bench took in it.
      - Limit
      - Note
    * - conv, search and fit included
-     - 1054 s
-     - 1188 s
-     - 1063 s
+     - 1374 s
+     - 1517 s
+     - 1433 s
      -
-     - 3305 s
+     - 4324 s
      - 15 min
-     - 70 min
-     - longest wall time 1392 s
+     - 90 min
+     - longest wall time 1790 s
    * - model, search included
-     - 234 s
-     - 252 s
-     - 234 s
-     - 15, 529 s to 901 s (typical 529 to 576, slow_cold 564 to 901,
-       fast_hot 533 to 558)
-     - 9599 s
+     - 327 s
+     - 326 s
+     - 312 s
+     - 15, 792 s to 1396 s (typical 792 to 860, slow_cold 911 to 1396, fast_hot 822 to 882)
+     - 14,771 s
      - 6 min
-     - 46 min
+     - 70 min
      - a sample simulates both halves
    * - ranges, wall
-     - 166 s
-     - 146 s
-     - 156 s
-     - 10 at typical, 137 s to 161 s
-     - 1978 s
+     - 229 s
+     - 189 s
+     - 208 s
+     - 10 at typical, 169 s to 224 s
+     - 2474 s
      - 2.5 min
-     - 9 min
+     - 12 min
      -
    * - startup, search included
-     - 385 s
-     - 374 s
-     - 314 s
+     - 536 s
+     - 494 s
+     - 386 s
      -
-     - 1073 s
+     - 1416 s
      - 4 min
-     - 29 min
-     - longest wall time 574 s
+     - 41 min
+     - longest wall time 804 s
    * - vtof, search included
-     - 306 s
-     - 306 s
-     - 306 s
+     - 407 s
+     - 405 s
+     - 426 s
      -
-     - 918 s
+     - 1238 s
      - 4 min
-     - 25 min
-     - longest wall time 495 s
+     - 34 min
+     - longest wall time 671 s
    * - bias
-     - 69 s
-     - 73 s
-     - 70 s
-     - 5 at typical, 68 s to 71 s
-     - 560 s
+     - 88 s
+     - 88 s
+     - 84 s
+     - 5 at typical, 84 s to 93 s
+     - 697 s
      -
      - 13 min
      -
    * - latch, wall
-     - 32 s
-     - 26 s
-     - 32 s
+     - 45 s
+     - 30 s
+     - 37 s
      -
-     - 90 s
+     - 112 s
      -
      -
-     -
+     - no time limit of its own
    * - logic
      - 1 s
      -
@@ -116,79 +121,77 @@ the longest wall time that the bench took in it.
      - 2 min
      - no corners
    * - flow, wall
-     - 137 s
+     - 171 s
      -
      -
      -
-     - 137 s
+     - 171 s
      -
      - 12 min
      - no corners, two threads
    * - vtof of dunlin_tune.toml
-     - 250 s
-     - 255 s
-     - 250 s
+     - 326 s
+     - 350 s
+     - 338 s
      -
-     - 755 s
+     - 1014 s
      - 4 min
-     - 23 min
-     - longest wall time 446 s
+     - 31 min
+     - longest wall time 612 s
    * - vtof of dunlin_ring.toml
      -
-     - 245 s
+     - 350 s
      -
      -
-     - 245 s
+     - 350 s
      - 4 min
-     - 22 min
-     - its row binds at slow_cold alone
+     - 30 min
+     - its row binds at slow_cold alone; longest wall time 598 s
    * - bias of dunlin_bias.toml
-     - 81 s
-     - 86 s
-     - 81 s
+     - 104 s
+     - 116 s
+     - 107 s
      -
-     - 248 s
+     - 327 s
      -
-     - 10 min
-     - longest wall time 187 s
+     - 13 min
+     - longest wall time 259 s
    * - leak of dunlin_start.toml
-     - 67 s
-     - 71 s
-     - 68 s
+     - 94 s
+     - 98 s
+     - 93 s
      -
-     - 206 s
+     - 285 s
      -
-     - 9 min
-     - longest wall time 167 s
+     - 12 min
+     - longest wall time 235 s
    * - latch of dunlin_latch.toml, wall
      -
-     - 69 s
+     - 103 s
      -
      -
-     - 69 s
+     - 103 s
      -
-     - 4 min
+     - 6 min
      - its row binds at slow_cold alone
 
-The spec group of signoff/dunlin.toml took 2668 s of wall time and its
-planted faults 559 s. The drawn cells' extracted netlists made every
-transistor bench slower than in the run of commit 8ef5c26: conv by 5%, the
-model's samples by 10% to 50%, vtof and startup by 70%.
+The spec group of signoff/dunlin.toml took 3829 s of wall time and its
+planted faults 747 s.
 
 Why the limits are missed
 -------------------------
 
 The specification asks for conv at three corners, and the mismatch budget
 of the architecture (section 4) for the model's SNDR over five mismatch
-samples at each of three corners. Those runs alone took
-12,904 CPU seconds, 215 CPU minutes, in this run: conv 3305 s and the model
-9599 s, of which its fifteen samples 8879 s. The plan's own budgets for
-them, 15 minutes a conv corner and 6 minutes a model corner or sample, add
-up to 153 CPU minutes, so the 150 CPU minutes cannot hold with the runs
-that the specification asks for unless those benches fall below their
-budgets. On eight cores a run cannot end before its CPU time over
-eight. The whole run's 20,645 CPU seconds over eight cores is 43 minutes,
-so the 30 minutes of wall time are missed too.
+samples at each of three corners. Those runs alone took 19,095 CPU
+seconds, 318 CPU minutes, in this run: conv 4324 s and the model 14,771 s,
+of which its fifteen samples 13,806 s. The plan's own budgets for them, 15
+minutes a conv corner and 6 minutes a model corner or sample, add up to
+153 CPU minutes, so the 150 CPU minutes cannot hold with the runs that the
+specification asks for unless those benches fall below their budgets. On
+eight cores a run cannot end before its CPU time over eight. The whole
+run's 29,321 CPU seconds over eight cores is 61 minutes, so the 30 minutes
+of wall time are missed too.
 
 A model sample takes two to three times a nominal corner, because it
 simulates both halves in each deck, and the V-to-f sweep of eleven levels

@@ -15,97 +15,97 @@ Counts per clock are c = 16 f_ring / f_clk in each half (0 to 8), and d[n] = c_p
 ## 1. Results
 
 <!-- results: written by scripts/results.py -->
-The figures below come from the last whole run of CI (bash .ci/run in a fresh clone with an empty HOME, commit 89a4678). A row that is absent was not measured in that run and stands in signoff/pending.
+The figures below come from the last whole run of CI (bash .ci/run in a fresh clone with an empty HOME, commit 0e20640). A row that is absent was not measured in that run and stands in signoff/pending.
 
 | Row | Corner | Figure | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|
-| conversion_typical | typical | 1.625 | count | at least 0.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| conversion | typical | 1.625 | count | at least 0.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| conversion | slow_cold | 1.4 | count | at least 0.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| conversion | fast_hot | 1.775 | count | at least 0.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| model_agreement | typical | 0.599 | %FS | at most 1.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| model_agreement | slow_cold | 0 | %FS | at most 1.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| model_agreement | fast_hot | 0.2778 | %FS | at most 1.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| power | typical | 659.9 | uW | at most 600 | schematic, bias and bias_ref and latch and ring and start and tune extracted | unmet |
-| hd3 | typical | -66.67 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| hd3 | slow_cold | -59.5 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| hd3 | fast_hot | -62.28 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| ring_fmax | typical | 36.47 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| ring_fmax | slow_cold | 30.17 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| ring_fmax | fast_hot | 38.98 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| ring_span | slow_cold | 22.04 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| startup | typical | 407.4 | ns | at most 1000 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| startup | slow_cold | 703.9 | ns | at most 1000 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| startup | fast_hot | 335.8 | ns | at most 1000 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| range_ratio | typical | 1.991 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| range_ratio | slow_cold | 1.989 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| range_ratio | fast_hot | 1.994 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| range_ratio_mismatch | typical sample 1 | 1.991 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| range_ratio_mismatch | typical sample 2 | 1.99 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| range_ratio_mismatch | typical sample 3 | 1.992 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| range_ratio_mismatch | typical sample 4 | 1.987 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| range_ratio_mismatch | typical sample 5 | 1.992 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| range_ratio_mismatch | typical sample 6 | 1.991 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| conversion_typical | typical | 1.675 | count | at least 0.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| conversion | typical | 1.675 | count | at least 0.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| conversion | slow_cold | 1.375 | count | at least 0.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| conversion | fast_hot | 1.75 | count | at least 0.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| model_agreement | typical | 0.5985 | %FS | at most 1.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| model_agreement | slow_cold | 0.3548 | %FS | at most 1.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| model_agreement | fast_hot | 0.5544 | %FS | at most 1.5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| power | typical | 633.4 | uW | at most 600 | schematic, bias and bias_ref and latch and ring and start and tune extracted | unmet |
+| hd3 | typical | -66.89 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3 | slow_cold | -59.97 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3 | fast_hot | -58.85 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| ring_fmax | typical | 36.52 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| ring_fmax | slow_cold | 30.18 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| ring_fmax | fast_hot | 39.13 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| ring_span | slow_cold | 22.03 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| startup | typical | 407.5 | ns | at most 1000 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| startup | slow_cold | 704.2 | ns | at most 1000 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| startup | fast_hot | 335.3 | ns | at most 1000 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio | typical | 1.992 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio | slow_cold | 1.993 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio | fast_hot | 1.993 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 1 | 1.992 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 2 | 1.983 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 3 | 1.99 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 4 | 1.993 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 5 | 1.991 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| range_ratio_mismatch | typical sample 6 | 1.988 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
 | range_ratio_mismatch | typical sample 7 | 1.99 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
 | range_ratio_mismatch | typical sample 8 | 1.984 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
 | range_ratio_mismatch | typical sample 9 | 1.989 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| range_ratio_mismatch | typical sample 10 | 1.992 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| latch_resolve | slow_cold | 2.539 | ns | at most 3 | schematic, latch extracted | met |
-| sndr | typical | 60.95 | dB | at least 50 | model | met |
-| sndr | slow_cold | 62.66 | dB | at least 50 | model | met |
-| sndr | fast_hot | 57.88 | dB | at least 50 | model | met |
-| sndr_typical | typical | 60.95 | dB | at least 58 | model | met (stretch) |
-| hd2_mismatch | typical sample 1 | -83.29 | dBc | at most -55 | model | met (stretch) |
-| hd2_mismatch | typical sample 2 | -76.19 | dBc | at most -55 | model | met (stretch) |
-| hd2_mismatch | typical sample 3 | -75.12 | dBc | at most -55 | model | met (stretch) |
-| hd2_mismatch | typical sample 4 | -78.91 | dBc | at most -55 | model | met (stretch) |
-| hd2_mismatch | typical sample 5 | -78.45 | dBc | at most -55 | model | met (stretch) |
+| range_ratio_mismatch | typical sample 10 | 1.995 |  | 1.94 to 2.06 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| latch_resolve | slow_cold | 2.368 | ns | at most 3 | schematic, latch extracted | met |
+| sndr | typical | 60.56 | dB | at least 50 | model | met |
+| sndr | slow_cold | 62.7 | dB | at least 50 | model | met |
+| sndr | fast_hot | 55.31 | dB | at least 50 | model | met |
+| sndr_typical | typical | 60.56 | dB | at least 58 | model | met (stretch) |
+| hd2_mismatch | typical sample 1 | -70.6 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 2 | -76.49 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 3 | -73.69 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 4 | -76.07 | dBc | at most -55 | model | met (stretch) |
+| hd2_mismatch | typical sample 5 | -70.7 | dBc | at most -55 | model | met (stretch) |
 | logic_bench | typical | 0 |  | at most 0 | RTL in Icarus | met |
 | logic_reset | typical | 0 |  | at most 0 | RTL in Icarus | met |
 | flow_setup | typical | 0.882 | ns | at least 0 | routed netlist | met |
 | flow_hold | typical | 0.1425 | ns | at least 0 | routed netlist | met |
 | flow_violations | typical | 0 |  | at most 0 | routed netlist | met |
-| latch_kickback | typical | 0.09054 | fC | at most 0.4 | schematic, latch extracted | met |
-| latch_kickback | slow_cold | 0.05181 | fC | at most 0.4 | schematic, latch extracted | met |
-| latch_kickback | fast_hot | 0.2048 | fC | at most 0.4 | schematic, latch extracted | met |
-| start_leak | typical | 1.567 | % | at most 5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| latch_kickback | typical | 0.0742 | fC | at most 0.4 | schematic, latch extracted | met |
+| latch_kickback | slow_cold | 0.04422 | fC | at most 0.4 | schematic, latch extracted | met |
+| latch_kickback | fast_hot | 0.1353 | fC | at most 0.4 | schematic, latch extracted | met |
+| start_leak | typical | 1.574 | % | at most 5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
 | start_leak | slow_cold | 2.563 | % | at most 5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| start_leak | fast_hot | 0.91 | % | at most 5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| sndr_mismatch | typical sample 1 | 61.17 | dB | at least 50 | model | met |
-| sndr_mismatch | typical sample 2 | 61.79 | dB | at least 50 | model | met |
-| sndr_mismatch | typical sample 3 | 61.26 | dB | at least 50 | model | met |
-| sndr_mismatch | typical sample 4 | 60.21 | dB | at least 50 | model | met |
-| sndr_mismatch | typical sample 5 | 64.62 | dB | at least 50 | model | met |
-| sndr_mismatch | slow_cold sample 1 | 62.17 | dB | at least 50 | model | met |
-| sndr_mismatch | slow_cold sample 2 | 62.97 | dB | at least 50 | model | met |
-| sndr_mismatch | slow_cold sample 3 | 60.43 | dB | at least 50 | model | met |
-| sndr_mismatch | slow_cold sample 4 | 60.82 | dB | at least 50 | model | met |
-| sndr_mismatch | slow_cold sample 5 | 61.12 | dB | at least 50 | model | met |
-| sndr_mismatch | fast_hot sample 1 | 55.27 | dB | at least 50 | model | met |
-| sndr_mismatch | fast_hot sample 2 | 57.41 | dB | at least 50 | model | met |
-| sndr_mismatch | fast_hot sample 3 | 58.07 | dB | at least 50 | model | met |
-| sndr_mismatch | fast_hot sample 4 | 56.4 | dB | at least 50 | model | met |
-| sndr_mismatch | fast_hot sample 5 | 56.69 | dB | at least 50 | model | met |
-| fmax_mismatch | fast_hot sample 1 | 39.12 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| fmax_mismatch | fast_hot sample 2 | 39.15 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| fmax_mismatch | fast_hot sample 3 | 38.97 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| fmax_mismatch | fast_hot sample 4 | 38.67 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| fmax_mismatch | fast_hot sample 5 | 38.86 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| span_mismatch | slow_cold sample 1 | 21.88 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| span_mismatch | slow_cold sample 2 | 21.77 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| span_mismatch | slow_cold sample 3 | 21.89 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| span_mismatch | slow_cold sample 4 | 21.99 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| span_mismatch | slow_cold sample 5 | 21.9 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| hd3_mismatch | slow_cold sample 1 | -63.39 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| hd3_mismatch | slow_cold sample 2 | -60.95 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| hd3_mismatch | slow_cold sample 3 | -60.03 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| hd3_mismatch | slow_cold sample 4 | -59.63 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| hd3_mismatch | slow_cold sample 5 | -60.3 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| hd3_mismatch | fast_hot sample 1 | -53.21 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| hd3_mismatch | fast_hot sample 2 | -55.08 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| hd3_mismatch | fast_hot sample 3 | -55.24 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| hd3_mismatch | fast_hot sample 4 | -54.92 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
-| hd3_mismatch | fast_hot sample 5 | -54.24 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| start_leak | fast_hot | 0.9095 | % | at most 5 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| sndr_mismatch | typical sample 1 | 59.78 | dB | at least 50 | model | met |
+| sndr_mismatch | typical sample 2 | 63.19 | dB | at least 50 | model | met |
+| sndr_mismatch | typical sample 3 | 61.11 | dB | at least 50 | model | met |
+| sndr_mismatch | typical sample 4 | 60.8 | dB | at least 50 | model | met |
+| sndr_mismatch | typical sample 5 | 59.78 | dB | at least 50 | model | met |
+| sndr_mismatch | slow_cold sample 1 | 63.21 | dB | at least 50 | model | met |
+| sndr_mismatch | slow_cold sample 2 | 60.14 | dB | at least 50 | model | met |
+| sndr_mismatch | slow_cold sample 3 | 61.52 | dB | at least 50 | model | met |
+| sndr_mismatch | slow_cold sample 4 | 61.26 | dB | at least 50 | model | met |
+| sndr_mismatch | slow_cold sample 5 | 62.83 | dB | at least 50 | model | met |
+| sndr_mismatch | fast_hot sample 1 | 57.27 | dB | at least 50 | model | met |
+| sndr_mismatch | fast_hot sample 2 | 56.24 | dB | at least 50 | model | met |
+| sndr_mismatch | fast_hot sample 3 | 56.25 | dB | at least 50 | model | met |
+| sndr_mismatch | fast_hot sample 4 | 58.2 | dB | at least 50 | model | met |
+| sndr_mismatch | fast_hot sample 5 | 58.42 | dB | at least 50 | model | met |
+| fmax_mismatch | fast_hot sample 1 | 39.28 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| fmax_mismatch | fast_hot sample 2 | 39.34 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| fmax_mismatch | fast_hot sample 3 | 39.39 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| fmax_mismatch | fast_hot sample 4 | 38.86 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| fmax_mismatch | fast_hot sample 5 | 39 | MHz | at most 45 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| span_mismatch | slow_cold sample 1 | 21.91 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| span_mismatch | slow_cold sample 2 | 21.88 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| span_mismatch | slow_cold sample 3 | 21.84 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| span_mismatch | slow_cold sample 4 | 21.93 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| span_mismatch | slow_cold sample 5 | 21.93 | MHz | at least 20 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | slow_cold sample 1 | -64.43 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | slow_cold sample 2 | -59.79 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | slow_cold sample 3 | -59.19 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | slow_cold sample 4 | -62.28 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | slow_cold sample 5 | -61.49 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | fast_hot sample 1 | -55.97 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | fast_hot sample 2 | -53.11 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | fast_hot sample 3 | -54.96 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | fast_hot sample 4 | -56.66 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
+| hd3_mismatch | fast_hot sample 5 | -59.65 | dBc | at most -52 | schematic, bias and bias_ref and latch and ring and start and tune extracted | met |
 | bias_conductance | typical | 0.1559 |  | at least 0.1 | extracted | met |
 | bias_conductance | slow_cold | 0.1778 |  | at least 0.1 | extracted | met |
 | bias_conductance | fast_hot | 0.145 |  | at least 0.1 | extracted | met |
@@ -126,23 +126,23 @@ The figures below come from the last whole run of CI (bash .ci/run in a fresh cl
 | bias_follower_gain | typical | 0.8289 |  | at most 0.9 | extracted | met |
 | bias_follower_gain | slow_cold | 0.816 |  | at most 0.9 | extracted | met |
 | bias_follower_gain | fast_hot | 0.8343 |  | at most 0.9 | extracted | met |
-| dunlin_tune: hd3 | typical | -64.07 | dBc | at most -52 | extracted | met |
-| dunlin_tune: hd3 | slow_cold | -58.22 | dBc | at most -52 | extracted | met |
-| dunlin_tune: hd3 | fast_hot | -57.29 | dBc | at most -52 | extracted | met |
-| dunlin_ring: ring_span | slow_cold | 22.51 | MHz | at least 20 | extracted | met |
+| dunlin_tune: hd3 | typical | -66.99 | dBc | at most -52 | extracted | met |
+| dunlin_tune: hd3 | slow_cold | -64.91 | dBc | at most -52 | extracted | met |
+| dunlin_tune: hd3 | fast_hot | -56.45 | dBc | at most -52 | extracted | met |
+| dunlin_ring: ring_span | slow_cold | 22.49 | MHz | at least 20 | extracted | met |
 | dunlin_ring: ring_node_spread | typical | 1.547 | % | at most 2 | extracted | met |
 | dunlin_bias: bias_reference_margin | typical | 77.32 | deg | at least 60 | extracted | met |
 | dunlin_bias: bias_reference_margin | slow_cold | 77.74 | deg | at least 60 | extracted | met |
 | dunlin_bias: bias_reference_margin | fast_hot | 78.05 | deg | at least 60 | extracted | met |
-| dunlin_latch: latch_resolve | slow_cold | 2.539 | ns | at most 3 | extracted | met |
-| dunlin_start: start_leak | typical | 1.568 | % | at most 5 | extracted | met |
-| dunlin_start: start_leak | slow_cold | 2.566 | % | at most 5 | extracted | met |
-| dunlin_start: start_leak | fast_hot | 0.9154 | % | at most 5 | extracted | met |
+| dunlin_start: start_leak | typical | 1.572 | % | at most 5 | extracted | met |
+| dunlin_start: start_leak | slow_cold | 2.563 | % | at most 5 | extracted | met |
+| dunlin_start: start_leak | fast_hot | 0.9125 | % | at most 5 | extracted | met |
+| dunlin_latch: latch_resolve | slow_cold | 2.368 | ns | at most 3 | extracted | met |
 <!-- end of results -->
 
-Over mismatch, the samples nearest their limits in that run were: sndr_mismatch 55.27 dB at fast_hot sample 1 (at least 50 dB), fmax_mismatch 39.15 MHz at fast_hot sample 2 (at most 45 MHz), span_mismatch 21.77 MHz at slow_cold sample 2 (at least 20 MHz), hd3_mismatch -53.21 dBc at fast_hot sample 1 (at most -52 dBc), hd2_mismatch -75.12 dBc at typical sample 3 (stretch, at most -55 dBc), range_ratio_mismatch 1.984 at typical sample 8 (1.94 to 2.06) and bias_conductance_mismatch 0.155 at typical sample 1 (at least 0.1). fmax, span and HD3 are the worse half's in each sample, and SNDR and HD2 those of the difference of the two halves.
+Over mismatch, the samples nearest their limits in that run were: sndr_mismatch 56.24 dB at fast_hot sample 2 (at least 50 dB), fmax_mismatch 39.39 MHz at fast_hot sample 3 (at most 45 MHz), span_mismatch 21.84 MHz at slow_cold sample 3 (at least 20 MHz), hd3_mismatch -53.11 dBc at fast_hot sample 2 (at most -52 dBc), hd2_mismatch -70.60 dBc at typical sample 1 (stretch, at most -55 dBc), range_ratio_mismatch 1.983 at typical sample 2 (1.94 to 2.06) and bias_conductance_mismatch 0.155 at typical sample 1 (at least 0.1). fmax, span and HD3 are the worse half's in each sample, and SNDR and HD2 those of the difference of the two halves.
 
-In that run the configurations of the drawn cells (signoff/dunlin_tune.toml, dunlin_ring.toml, dunlin_bias.toml, dunlin_start.toml and dunlin_latch.toml) ended SIGNOFF PASS, and signoff/dunlin.toml ended SIGNOFF OPEN, not signed off: power missed its row at 660.0 uW against 600 uW with the latches extracted, and its faults check failed on fault_circuit_model and fault_circuit_reference, all three in signoff/pending. The run's time and CPU are in Run times, section 1, and stand in signoff/pending.
+In that run the configurations of the drawn cells (signoff/dunlin_tune.toml, dunlin_ring.toml, dunlin_bias.toml, dunlin_start.toml and dunlin_latch.toml) ended SIGNOFF PASS, and signoff/dunlin.toml ended SIGNOFF OPEN, not signed off: power missed its row at 633.4 uW against 600 uW with the latches extracted, after three recorded attempts, and its faults check failed on fault_circuit_model and fault_circuit_reference, all three in signoff/pending. The run's time and CPU are in Run times, section 1, and stand in signoff/pending.
 
 Rows named after a drawn cell (dunlin_tune, dunlin_ring, dunlin_bias, dunlin_start, dunlin_latch) come from that cell's own configuration, where it is extracted. In signoff/dunlin.toml every bench simulates the drawn cells (tuning network, ring, bias reference, bias, start leak and latch) from their extracted netlists and the clock tree and the runs between blocks from their schematics, which the table's source column says. Model figures come from the real-number model with polynomials fitted at the corner, and the logic and flow figures from the register-transfer code and the routed decimator. Crossings outside the three corners are in doc/crossings.rst.
 
@@ -201,7 +201,7 @@ The drawn cells, their sizes from their LEF and the row that each one's configur
 | dunlin_bias_ref | 99.28 x 195.62 | bias_reference_margin, with dunlin_bias |
 | dunlin_bias | 114.08 x 194.42 | bias_reference_margin, with dunlin_bias_ref |
 | dunlin_start | 12.03 x 9.72 | start_leak |
-| dunlin_latch | 25.06 x 10.14 | latch_resolve |
+| dunlin_latch | 27.64 x 10.14 | latch_resolve |
 
 The tuning network's resistor units lie in one common-centroid row with a dummy at each end and the switches on the grounded side, and its vt filter returns to vss on a met1 strap. The ring's stages are drawn alike with equal o and ob runs, and the crossing back to stage 0 sits in a gap of its own. The bias cell's follower mirror interleaves diode and output fingers in common centroid, its output devices and the reference's mirror pair have shorted dummies at both ends, and its resistors use the network's unit with a dummy at each end. The reference's capacitor returns to vss on metal. The latch's input and regenerating pairs are mirror images about one axis, with dummies at both ends of each matched group.
 
