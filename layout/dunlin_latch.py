@@ -40,7 +40,7 @@ PRE_TIE    = PRE_DIFF - 0.35
 TAIL_DIFF  = 7.45
 TAIL_W     = 0.42
 TAIL_L     = 12.0       # each of the two tail pfets in series
-TAIL_UPPER = -1.4       # inner end of the upper tail pfet, clear of the pn track
+TAIL_UPPER = -1.4       # inner end of the tail pfet at vdd, clear of the pn track
 TAIL_HEAD  = TAIL_DIFF + TAIL_W + 0.40
 LOAD_DIFF  = 8.45       # bottom of the diode loads, 0.34 clear of the well
 LOAD_HEAD  = LOAD_DIFF + 0.42 + 0.35
@@ -323,9 +323,9 @@ def main(argv):
     for x, y, net in points:
         reached.setdefault(net, []).append((x, y))
 
-    # preamplifier tail, two long pfets in series: the lower one's drain on
-    # the axis, the upper one left of the axis clear of the pn track, their
-    # middle node joined on met2 along the band
+    # preamplifier tail, two long pfets in series: the one at ptail has its
+    # drain on the axis, the one at vdd lies left of the axis clear of the pn
+    # track, and their middle node is joined on met2 along the band
     tail_top = TAIL_DIFF + TAIL_W
     tail_mid = TAIL_DIFF + TAIL_W / 2
     tail_heads = []
