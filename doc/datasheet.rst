@@ -64,7 +64,8 @@ taken twice because both halves share them.
    * - vdd
      - supply
      - 1.62 V to 1.98 V
-     - 633.4 uW at typical and mid-scale
+     - 633.4 uW at typical and mid-scale, without the kit cells' junction
+       and wiring capacitance (section 10)
      - In the schematic, five groups (vdd_ref, vdd_core_p, vdd_core_n,
        vdd_fdc_p, vdd_fdc_n, vdd_clk) so that each group's current can be
        metered; they join vdd at the macro
@@ -125,7 +126,8 @@ were fitted for.
 =======================
 
 The figures of section 4 hold over the following conditions, which the
-three sign-off corners bound.
+three sign-off corners bound, except HD3, which is worst at the slow
+process, 1.62 V and 125 C, nearer its limit than at any sign-off corner.
 
 .. list-table::
    :header-rows: 1
@@ -184,8 +186,11 @@ real-number model with polynomials fitted at the corner. A schematic figure
 comes from ngspice on the blocks' netlists with junction areas and estimated
 wire loads, where every drawn cell (tuning network, ring, bias reference,
 bias, start leak and latch) is simulated from its extracted netlist
-(capacitance only), so that only the clock tree's kit cells and the wiring
-between blocks stay schematic. An extracted figure comes from a
+(capacitance only), so that only the kit's standard cells (the clock
+tree's inverters and the FDC cell's flip-flops and XOR) and the wiring
+between blocks stay schematic. The kit's netlists of those cells carry no
+junction areas and no wiring, so the FDC and clock-tree power leaves out
+that capacitance. An extracted figure comes from a
 configuration of one drawn cell, with the other drawn cells extracted and
 the clock tree schematic. The logic's figures come from its register-transfer
 code in Icarus and from the routed decimator.
@@ -288,7 +293,7 @@ and of the design's own bounds. The worst figure is the one nearest its limit.
      - schematic, bias and bias_ref and latch and ring and start and tune extracted
      - met
    * - latch_resolve
-     - Sampling latch resolves 10 mV
+     - Sampling latch resolves 10 mV held through the track phase, after the opposite decision
      - at most 3 ns
      - not run
      - 2.368
@@ -496,7 +501,7 @@ and of the design's own bounds. The worst figure is the one nearest its limit.
      - extracted
      - met
    * - dunlin_latch: latch_resolve
-     - Sampling latch resolves 10 mV, drawn latch
+     - Sampling latch resolves 10 mV held through the track phase, after the opposite decision, drawn latch
      - at most 3 ns
      - not run
      - 2.368
@@ -874,7 +879,9 @@ limit. The following are not met, not covered or only estimated.
        clock tree 110.5 uW against the plan's 75 uW, and the cores,
        reference and input pins 224.7 uW against the plan's 150 uW. Three
        recorded attempts on the latch and the clock tree (Failures) did not
-       reach the row, which stands in signoff/pending.
+       reach the row, which stands in signoff/pending. The kit cells
+       carry no junction or wiring capacitance in this figure, so the
+       converter draws more.
    * - Planted faults
      - The ring wire slip stops the ring in the trim search and gives no
        figure, and the lost supply-slope resistor of the drawn reference
@@ -899,6 +906,10 @@ limit. The following are not met, not covered or only estimated.
        16 f = 2 f_clk over about 1 kHz, which moves the count by under
        5e-5 of full scale. The fine input sweep's 1.9 us steps are too short
        for such a lock to form (Fine input sweep).
+   * - Latch memory
+     - In the clock right after a full ring swing of the other sign, a
+       10 mV input resolves to the previous sign, so a crossing that a
+       sample falls just past is marked a clock later.
    * - Range L
      - Covered by the ranges bench's full-scale ratio at every code. The
        conversion and the model run range H only. Above 1.197 V in at
@@ -906,10 +917,12 @@ limit. The following are not met, not covered or only estimated.
        (section 3).
    * - Drawn parts
      - Every leaf block of one half is drawn, and the bias reference that
-       both halves share. The clock tree (kit cells), the FDC cell's kit
-       flip-flops and XOR, and the runs between blocks are schematics with
-       estimated wire loads. Neither the half nor the top cell is drawn, so
-       the two halves' resistor units do not share one interleaved row.
+       both halves share. The clock tree's inverters and the FDC cell's
+       flip-flops and XOR are kit cells, taken from the kit's netlists
+       without junction areas or wiring, and the runs between blocks are
+       schematics with estimated wire loads. Neither the half nor the top
+       cell is drawn, so the two halves' resistor units do not share one
+       interleaved row.
    * - Routed decimator
      - Timed and checked by the flow's own routing and antenna reports.
        Its GDS was not run through the kit's DRC or LVS, because the flow's

@@ -522,3 +522,24 @@ each finding in the same form as section 1.
        in the whole CI run of commit 8ef5c26.
      - bias bench, rows bias_reference_margin and figure
        reference_start_ns; startup bench, row startup
+
+6. Findings of the documents
+============================
+
+The table gives the finding in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D-1
+     - Power omits the kit cells' junction and wiring capacitance, HD3 is
+       worst off the sign-off corners, and the latch row stated no condition.
+     - Minor
+     - Stated in the datasheet, README and pending list.
+     - Datasheet, sections 3, 4 and 10

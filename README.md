@@ -144,7 +144,7 @@ Over mismatch, the samples nearest their limits in that run were: sndr_mismatch 
 
 In that run the configurations of the drawn cells (signoff/dunlin_tune.toml, dunlin_ring.toml, dunlin_bias.toml, dunlin_start.toml and dunlin_latch.toml) ended SIGNOFF PASS, and signoff/dunlin.toml ended SIGNOFF OPEN, not signed off: power missed its row at 633.4 uW against 600 uW with the latches extracted, after three recorded attempts, and its faults check failed on fault_circuit_model and fault_circuit_reference, all three in signoff/pending. The run's time and CPU are in Run times, section 1, and stand in signoff/pending.
 
-Rows named after a drawn cell (dunlin_tune, dunlin_ring, dunlin_bias, dunlin_start, dunlin_latch) come from that cell's own configuration, where it is extracted. In signoff/dunlin.toml every bench simulates the drawn cells (tuning network, ring, bias reference, bias, start leak and latch) from their extracted netlists and the clock tree and the runs between blocks from their schematics, which the table's source column says. Model figures come from the real-number model with polynomials fitted at the corner, and the logic and flow figures from the register-transfer code and the routed decimator. Crossings outside the three corners are in doc/crossings.rst.
+Rows named after a drawn cell (dunlin_tune, dunlin_ring, dunlin_bias, dunlin_start, dunlin_latch) come from that cell's own configuration, where it is extracted. In signoff/dunlin.toml every bench simulates the drawn cells (tuning network, ring, bias reference, bias, start leak and latch) from their extracted netlists, which the table's source column says, and the clock tree's inverters, the FDC cell's flip-flops and XOR and the runs between blocks from their schematics. Those kit cells come from the kit's netlists, which carry no junction areas or wiring. Model figures come from the real-number model with polynomials fitted at the corner, and the logic and flow figures from the register-transfer code and the routed decimator. Crossings outside the three corners are in doc/crossings.rst.
 
 ## 2. Use
 
@@ -162,7 +162,7 @@ The test command, which CI runs after installing the Python packages, runs the m
 make check
 ```
 
-The configurations are signoff/dunlin.toml, which holds every row of the specification with every drawn cell extracted and the clock tree and the wiring between blocks as schematics, and one configuration of kind analog for each drawn cell (signoff/dunlin_tune.toml, dunlin_ring.toml, dunlin_bias.toml for the reference and the bias together, dunlin_start.toml and dunlin_latch.toml), which holds that cell's DRC, LVS and LEF, one row on that cell alone and a planted layout fault. In those, the other drawn cells are taken extracted as the bench's fixture, and the latches and clock tree as schematics.
+The configurations are signoff/dunlin.toml, which holds every row of the specification with every drawn cell extracted and the kit's standard cells and the wiring between blocks as schematics, and one configuration of kind analog for each drawn cell (signoff/dunlin_tune.toml, dunlin_ring.toml, dunlin_bias.toml for the reference and the bias together, dunlin_start.toml and dunlin_latch.toml), which holds that cell's DRC, LVS and LEF, one row on that cell alone and a planted layout fault. In those, the other drawn cells are taken extracted as the bench's fixture, and the latches and clock tree as schematics.
 
 The following sweeps run outside CI and write their records to doc/.
 
